@@ -1,0 +1,34 @@
+* comparator: preamplifier, gain stage and inverters
+
+.subckt comparator inp inn out ib vdda vssa
+
+* bias diode, 10 uA from the bias block
+xmb_diode ib ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
+
+* tail, 100 uA
+xmb_tail tail ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
+xmb_tail2 tail ib vssa vssa sg13_hv_nmos w=36u l=2u ng=9
+
+* input pair, gm/ID 10, L 1u: 1.5 uA/um
+xmi_p outn inp tail vssa sg13_hv_nmos w=32u l=1u ng=8
+xmi_n outp inn tail vssa sg13_hv_nmos w=32u l=1u ng=8
+
+* diode loads clamp the preamplifier swing
+xml_p outn outn vdda vdda sg13_hv_pmos w=6u l=1u ng=2
+xml_n outp outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
+
+* bleed keeps the off side conducting, 10 uA each
+xmc_p outn ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
+xmc_n outp ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
+
+* common-source stage, 60 uA
+xmg_p gain outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
+xmg_n gain ib vssa vssa sg13_hv_nmos w=24u l=2u ng=6
+
+* output inverters
+xmv1_n mid gain vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
+xmv1_p mid gain vdda vdda sg13_hv_pmos w=2.5u l=0.4u ng=1
+xmv2_n out mid vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xmv2_p out mid vdda vdda sg13_hv_pmos w=5u l=0.4u ng=2
+
+.ends comparator
