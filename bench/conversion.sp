@@ -1,0 +1,83 @@
+lysramp one conversion
+
+.param vin_level = 1.70
+.param trim_code = 26
+
+* supplies
+vdda_src vdda 0 {vdd}
+vddd_src vddd 0 {vddd}
+
+* bench levels through their source impedance
+vin_src vin_drive 0 {vin_level}
+rin vin_drive vin 1k
+vcm_src vcm_drive 0 1.5
+rcm vcm_drive vcm 50
+vstart_src vstart_drive 0 2.4875
+rstart vstart_drive vstart 50
+vref_src vref_drive 0 1.2
+rref vref_drive vref 50
+ibias_src vdda ibias 10u
+
+* clock and reset at vddd
+vclk clk 0 pulse(0 {vddd} 2.5n 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 200n 0 200.1n {vddd})
+
+* static trim bits
+.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
+.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
+.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
+.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
+.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
+.param trim_bit5 = {floor(trim_code/32) - 2*floor(trim_code/64)}
+vtrim0 trim0_drive 0 {trim_bit0*vddd}
+vtrim1 trim1_drive 0 {trim_bit1*vddd}
+vtrim2 trim2_drive 0 {trim_bit2*vddd}
+vtrim3 trim3_drive 0 {trim_bit3*vddd}
+vtrim4 trim4_drive 0 {trim_bit4*vddd}
+vtrim5 trim5_drive 0 {trim_bit5*vddd}
+rtrim0 trim0_drive trim0 1k
+rtrim1 trim1_drive trim1 1k
+rtrim2 trim2_drive trim2 1k
+rtrim3 trim3_drive trim3 1k
+rtrim4 trim4_drive trim4 1k
+rtrim5 trim5_drive trim5 1k
+
+* converter and controller
+.include $ROOT/cells/lysramp.spice
+.include $ROOT/bench/ctrl.inc
+xadc vdda 0 vddd vin vcm vstart vref ibias trk top irst rmp dn up
++ trim0 trim1 trim2 trim3 trim4 trim5 cmp lysramp
+xctrl clk rst_n cmp trk top irst rmp dn up valid over under
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ctrl
+
+.control
+save v(valid) v(over) v(under) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
++ v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
++ v(xadc.ramp) v(cmp)
+tran 1n 6600n
+
+* read the latched outputs at the end of the frame
+let last = length(v(valid)) - 1
+let count = 0
+let code = 0
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
+  let count = count + weight * (v(count$bit)[last] > 0.5)
+  let weight = 2 * weight
+end
+let weight = 1
+foreach bit 0 1 2 3 4 5 6 7 8 9
+  let code = code + weight * (v(code$bit)[last] > 0.5)
+  let weight = 2 * weight
+end
+let valid = v(valid)[last] > 0.5
+let over = v(over)[last] > 0.5
+let under = v(under)[last] > 0.5
+echo "count = $&count"
+echo "code = $&code"
+echo "valid = $&valid"
+echo "over = $&over"
+echo "under = $&under"
+.endc
+.end

@@ -1,0 +1,158 @@
+#!/usr/bin/env python3
+"""lysramp conversion and offset benches, run by signoff once a corner and sample."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
+import measure  # noqa: E402
+
+ROOT = os.getcwd()
+CONV5_LEVELS = [1.05, 1.40, 1.70, 2.00, 2.35]
+CONV3_LEVELS = [1.05, 1.70, 2.35]
+OFFSET_TRIM_CODE = 26
+RAMP_FIGURES = ["start_v", "fall_slope_mv_us", "rise_slope_mv_us", "t_fall_170_ns", "t_rise_170_ns", "fall_time_ns"]
+CONVERSION_FIGURES = ["count", "code", "valid", "over", "under"]
+_FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|interrupted due to error|timestep too small|"
+                      r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        sys.exit(f"convert: {name} is not set; run this bench through signoff")
+    return value
+
+
+def deck_text(path):
+    with open(os.path.join(ROOT, path)) as handle:
+        return handle.read().replace("$ROOT", ROOT)
+
+
+def header(at_trim=False):
+    """The corner's header; for the trim search, at 27 C, 3.3 V and 1.2 V on the corner's process."""
+    with open(environment("SIGNOFF_HEADER")) as handle:
+        text = handle.read()
+    if at_trim:
+        text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.M)
+        text = re.sub(r"^\.param vdd=.*$", ".param vdd=3.3", text, flags=re.M)
+        text = re.sub(r"^\.param vddd=.*$", ".param vddd=1.2", text, flags=re.M)
+    return text
+
+
+def simulate(name, body, names, at_trim=False):
+    """Run one deck in its own folder and return its figures; any failure stops the bench."""
+    folder = os.path.join(environment("SIGNOFF_DIR"), name)
+    os.makedirs(folder, exist_ok=True)
+    title, _, rest = body.partition("\n")
+    netlist = environment("SIGNOFF_NETLIST")
+    with open(os.path.join(folder, "run.sp"), "w") as handle:
+        handle.write(f"{title}\n{header(at_trim)}.include {netlist}\n{rest}")
+    print(f"convert: running {name}", flush=True)
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, "run.log"), "w") as handle:
+        handle.write(log)
+    failure = _FAILURE.search(log)
+    if result.returncode != 0 or failure:
+        reason = failure.group(0) if failure else f"exit code {result.returncode}"
+        sys.exit(f"convert: {name} failed ({reason}); see {folder}/run.log")
+    try:
+        return measure.read_figures(log, names)
+    except measure.MeasureError as error:
+        sys.exit(f"convert: {name}: {error}; see {folder}/run.log")
+
+
+def set_param(text, name, value):
+    """Replace a deck's '.param name = value' line, which must be there."""
+    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.M)
+    if not pattern.search(text):
+        sys.exit(f"convert: the deck has no .param {name} line")
+    return pattern.sub(f".param {name} = {value}", text)
+
+
+def ramp_run(name, trim_code, at_trim=False):
+    body = set_param(deck_text("bench/ramp.sp"), "trim_code", trim_code)
+    return simulate(name, body, RAMP_FIGURES, at_trim)
+
+
+def search_trim():
+    """Trim code at 27 C and 3.3 V on the corner's process, from the ramp blocks alone."""
+    def slope(code):
+        figures = ramp_run(f"trim_{code}", code, at_trim=True)
+        return (figures["fall_slope_mv_us"] + figures["rise_slope_mv_us"]) / 2
+    try:
+        code, slopes = measure.trim_search(slope, log=lambda text: print("convert: " + text, flush=True))
+    except measure.MeasureError as error:
+        sys.exit(f"convert: trim search failed: {error}")
+    print(f"trim_code = {code}")
+    print(f"trim_slope_mv_us = {slopes[code]:.3f}")
+    print(f"trim_runs = {len(slopes)}")
+    return code
+
+
+def convert(level, trim_code):
+    body = set_param(deck_text("bench/conversion.sp"), "trim_code", trim_code)
+    body = set_param(body, "vin_level", level)
+    tag = f"{level:.2f}".replace(".", "v")
+    figures = simulate(f"convert_{tag}", body, CONVERSION_FIGURES)
+    if figures["valid"] != 1:
+        sys.exit(f"convert: the conversion of {level} V ended without valid")
+    expected = measure.count_to_code(figures["count"])
+    if not figures["over"] and not figures["under"] and expected != figures["code"]:
+        sys.exit(f"convert: code {figures['code']:.0f} does not match count {figures['count']:.0f}")
+    print(f"code_{tag} = {figures['code']:.0f}")
+    print(f"count_{tag} = {figures['count']:.0f}")
+    print(f"error_{tag}_lsb = {figures['code'] - measure.ideal_code(level):.3f}")
+    return figures["code"]
+
+
+def conversions(levels):
+    trim_code = search_trim()
+    codes = [convert(level, trim_code) for level in levels]
+    worst, signed, level = measure.worst_error(levels, codes)
+    print(f"max_error_lsb = {worst:.3f}")
+    print(f"worst_level_v = {level:.2f}")
+    return dict(zip(levels, codes))
+
+
+def offset():
+    """Offset at 1.70 V of one mismatch sample: comparator, sampler and ramp shares summed."""
+    comparator = simulate("comp_offset", deck_text("bench/comp_offset.sp"), ["offset_mv"])["offset_mv"]
+    sampler = simulate("sampler", deck_text("bench/sampler.sp"), ["sampler_offset_mv"])["sampler_offset_mv"]
+    ramp = ramp_run("ramp", OFFSET_TRIM_CODE)
+    slope = (ramp["fall_slope_mv_us"] + ramp["rise_slope_mv_us"]) / 2e3
+    try:
+        share = measure.ramp_share_mv(ramp["t_fall_170_ns"], ramp["t_rise_170_ns"], ramp["fall_time_ns"], slope)
+    except measure.MeasureError as error:
+        sys.exit(f"convert: ramp share: {error}")
+    print(f"comparator_offset_mv = {comparator:.4f}")
+    print(f"sampler_offset_mv = {sampler:.4f}")
+    print(f"ramp_offset_mv = {share:.4f}")
+    print(f"offset_mv = {comparator + sampler + share:.4f}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("mode", choices=["conv5", "conv3", "offset"])
+    mode = parser.parse_args().mode
+    print(f"convert: {mode} at {environment('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
+    if mode == "conv5":
+        conversions(CONV5_LEVELS)
+    elif mode == "conv3":
+        codes = conversions(CONV3_LEVELS)
+        deviation = measure.deviation_1v70(codes[1.05], codes[1.70], codes[2.35])
+        gain = measure.gain_error_pct(codes[1.05], codes[2.35])
+        print(f"dev_1v70_lsb = {abs(deviation):.3f}")
+        print(f"dev_1v70_signed_lsb = {deviation:.3f}")
+        print(f"gain_error_pct = {abs(gain):.3f}")
+        print(f"gain_error_signed_pct = {gain:.3f}")
+    else:
+        offset()
+
+
+if __name__ == "__main__":
+    main()
