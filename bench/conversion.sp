@@ -63,17 +63,17 @@ let count = 0
 let code = 0
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  let count = count + weight * (v(count$bit)[last] > 0.5)
+  let count = count + weight * (v(count$bit)[last] gt 0.5)
   let weight = 2 * weight
 end
 let weight = 1
 foreach bit 0 1 2 3 4 5 6 7 8 9
-  let code = code + weight * (v(code$bit)[last] > 0.5)
+  let code = code + weight * (v(code$bit)[last] gt 0.5)
   let weight = 2 * weight
 end
-let valid = v(valid)[last] > 0.5
-let over = v(over)[last] > 0.5
-let under = v(under)[last] > 0.5
+let valid = v(valid)[last] gt 0.5
+let over = v(over)[last] gt 0.5
+let under = v(under)[last] gt 0.5
 echo "count = $&count"
 echo "code = $&code"
 echo "valid = $&valid"

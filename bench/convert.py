@@ -17,7 +17,7 @@ OFFSET_TRIM_CODE = 26
 RAMP_FIGURES = ["start_v", "fall_slope_mv_us", "rise_slope_mv_us", "t_fall_170_ns", "t_rise_170_ns", "fall_time_ns"]
 CONVERSION_FIGURES = ["count", "code", "valid", "over", "under"]
 _FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|interrupted due to error|timestep too small|"
-                      r"no such command|unable to open|undefined parameter|too (few|many) parameters", re.I | re.M)
+                      r"no such command|unable to open|cannot open|undefined parameter|too (few|many) parameters", re.I | re.M)
 
 
 def environment(name):
@@ -28,8 +28,17 @@ def environment(name):
 
 
 def deck_text(path):
+    """A deck with the project root in place of $ROOT, its own includes from the project inlined."""
     with open(os.path.join(ROOT, path)) as handle:
-        return handle.read().replace("$ROOT", ROOT)
+        lines = handle.read().splitlines()
+    text = []
+    for line in lines:
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            text.append(deck_text(words[1][len("$ROOT/"):]))
+        else:
+            text.append(line.replace("$ROOT", ROOT))
+    return "\n".join(text) + "\n"
 
 
 def header(at_trim=False):

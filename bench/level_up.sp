@@ -14,30 +14,51 @@ xdut in out outb vdda vddd 0 level_up
 xload_out out 0 cap_cmim w=8.16u l=8.16u
 xload_outb outb 0 cap_cmim w=8.16u l=8.16u
 
-.tran 5p 45n
-
-* delays from the input crossing vddd/2 to the outputs crossing vdda/2
-.meas tran rise_out trig v(in) val={vddd/2} rise=1 targ v(out) val={vdd/2} rise=1
-.meas tran rise_outb trig v(in) val={vddd/2} rise=1 targ v(outb) val={vdd/2} fall=1
-.meas tran fall_out trig v(in) val={vddd/2} fall=1 targ v(out) val={vdd/2} fall=1
-.meas tran fall_outb trig v(in) val={vddd/2} fall=1 targ v(outb) val={vdd/2} rise=1
-
-* settled levels
-.meas tran supply find v(vdda) at=20n
-.meas tran out_high find v(out) at=20n
-.meas tran outb_low find v(outb) at=20n
-.meas tran out_low find v(out) at=44n
-.meas tran outb_high find v(outb) at=44n
-
-.save v(in) v(out) v(outb) v(vdda)
+.save v(in) v(out) v(outb) v(vdda) v(vddd)
 
 .control
-run
-let delay_rise = max(rise_out, rise_outb) * 1e9
-let delay_fall = max(fall_out, fall_outb) * 1e9
-let high = min(out_high, outb_high) / supply
-let low = max(out_low, outb_low) / supply
-let swing = min(high, 1 - low) * 100
+tran 5p 45n
+
+* take thresholds from the supplies
+let high_side = v(vdda)[0]
+let low_side = v(vddd)[0]
+let out_mid = high_side / 2
+let in_mid = low_side / 2
+
+* measure delays from the input crossing vddd/2 to the outputs crossing vdda/2
+meas tran rise_out trig v(in) val=$&in_mid rise=1 targ v(out) val=$&out_mid rise=1
+meas tran rise_outb trig v(in) val=$&in_mid rise=1 targ v(outb) val=$&out_mid fall=1
+meas tran fall_out trig v(in) val=$&in_mid fall=1 targ v(out) val=$&out_mid fall=1
+meas tran fall_outb trig v(in) val=$&in_mid fall=1 targ v(outb) val=$&out_mid rise=1
+
+* read settled levels
+meas tran out_high find v(out) at=20n
+meas tran outb_low find v(outb) at=20n
+meas tran out_low find v(out) at=44n
+meas tran outb_high find v(outb) at=44n
+
+* pick the worst of out and outb
+let delay_rise = rise_out * 1e9
+if rise_outb * 1e9 > delay_rise
+  let delay_rise = rise_outb * 1e9
+end
+let delay_fall = fall_out * 1e9
+if fall_outb * 1e9 > delay_fall
+  let delay_fall = fall_outb * 1e9
+end
+let level_high = out_high
+if outb_high < level_high
+  let level_high = outb_high
+end
+let level_low = out_low
+if outb_low > level_low
+  let level_low = outb_low
+end
+let swing = level_high / high_side * 100
+if (1 - level_low / high_side) * 100 < swing
+  let swing = (1 - level_low / high_side) * 100
+end
+
 echo "delay_rise_ns = $&delay_rise"
 echo "delay_fall_ns = $&delay_fall"
 echo "swing_pct = $&swing"

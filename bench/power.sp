@@ -53,11 +53,11 @@ xctrl clk rst_n cmp trk top irst rmp dn up valid over under
 
 .control
 save i(vdda_src) v(vdda)
-tran 1n 6460n
+tran 1n 6455n
 
 * average vdda power over the frame after reset release
 let supply_power = -v(vdda) * i(vdda_src)
-meas tran power_w avg supply_power from=210n to=6460n
+meas tran power_w avg supply_power from=202.5n to=6452.5n
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -21,13 +21,20 @@ xml_n outp outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
 xmc_p outn ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xmc_n outp ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 
-* common-source stage, 60 uA
+* gain stage, 60 uA a side, sink mirrored from the other preamplifier side
 xmg_p gain outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
-xmg_n gain ib vssa vssa sg13_hv_nmos w=24u l=2u ng=6
+xmg_r mirror outn vdda vdda sg13_hv_pmos w=6u l=1u ng=2
+xmg_d mirror mirror vssa vssa sg13_hv_nmos w=12u l=2u ng=3
+xmg_n gain mirror vssa vssa sg13_hv_nmos w=12u l=2u ng=3
+
+* two diodes hold the gain node near 1.8 V when high, so both edges swing about 0.8 V to the trip point
+xmk_top gain gain clamp vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xmk_bottom clamp clamp vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1
 
 * output inverters
-xmv1_n mid gain vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
-xmv1_p mid gain vdda vdda sg13_hv_pmos w=2.5u l=0.4u ng=1
+* first inverter trips low, near the mirror diode voltage, to match drain voltages
+xmv1_n mid gain vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xmv1_p mid gain vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
 xmv2_n out mid vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1
 xmv2_p out mid vdda vdda sg13_hv_pmos w=5u l=0.4u ng=2
 

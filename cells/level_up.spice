@@ -3,8 +3,8 @@
 .subckt level_up in out outb vdda vddd vssa
 
 * input inverter at vddd
-xmi_n inb in vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
-xmi_p inb in vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1
+xmi_n inb in vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xmi_p inb in vddd vddd sg13_hv_pmos w=6u l=0.4u ng=2
 
 * pull-downs, sized for 1.08 V gate drive at ss -40 C
 xmd_q q inb vssa vssa sg13_hv_nmos w=12u l=0.45u ng=4

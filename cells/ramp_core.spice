@@ -32,9 +32,16 @@ xmp_reset ramp irstb sum vdda sg13_hv_pmos w=40u l=0.4u ng=8
 xmn_start plate irst vstart vssa sg13_hv_nmos w=5u l=0.45u ng=1
 xmp_start plate irstb vstart vdda sg13_hv_pmos w=20u l=0.4u ng=4
 
+* Delay the output plate switch behind irst. The unity switch must open first, or the
+* plate's step pulls charge off the summing node and the start level falls by about 50 mV.
+xmn_delay1 close irst vssa vssa sg13_hv_nmos w=1u l=1u ng=1
+xmp_delay1 close irst vdda vdda sg13_hv_pmos w=2u l=1u ng=1
+xmn_delay2 closeb close vssa vssa sg13_hv_nmos w=1u l=1u ng=1
+xmp_delay2 closeb close vdda vdda sg13_hv_pmos w=2u l=1u ng=1
+
 * output plate to the output while integrating
-xmn_close plate irstb ramp vssa sg13_hv_nmos w=10u l=0.45u ng=2
-xmp_close plate irst ramp vdda sg13_hv_pmos w=20u l=0.4u ng=4
+xmn_close plate close ramp vssa sg13_hv_nmos w=10u l=0.45u ng=2
+xmp_close plate closeb ramp vdda sg13_hv_pmos w=20u l=0.4u ng=4
 
 * Cf 4.57 pF in 16 units of 285.6 fF, top plates on the summing node
 xcf0 sum plate cap_cmim w=13.75u l=13.75u

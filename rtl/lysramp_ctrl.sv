@@ -28,9 +28,9 @@ module lysramp_ctrl (
   localparam logic [10:0] VERTEX       = 11'd674;
   localparam logic [10:0] WINDOW_CLOSE = 11'd2;
 
-  // Count limits for code 0 and code 1023
+  // Count range of codes 0 to 1023
   localparam logic [11:0] COUNT_ZERO = 12'd128;
-  localparam logic [11:0] COUNT_FULL = 12'd2174;
+  localparam logic [11:0] COUNT_FULL = 12'd2175;
 
   logic [10:0] cycle;
   logic [10:0] cycle_next;
@@ -117,6 +117,9 @@ module lysramp_ctrl (
   end
 
   // Latch the result when the window closes
+  // The result changes only at the edge that starts cycle 2 of a frame, and
+  // valid stays asserted from the first latch after reset. An early pulse
+  // reads over with count 0.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       code  <= '0;

@@ -1,0 +1,71 @@
+* comparator crossing delays
+
+* supplies and bench levels
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vcm vcm_source 0 1.5
+ibias_low vdda ibias_low 10u
+ibias_high vdda ibias_high 10u
+
+* top-plate histories of 1.05 V and 2.35 V conversions
+vtop_low top_low 0 pwl(0 1.5 430n 1.5 433n 2.9375 490n 2.9375 3370n 1.3625 6250n 2.9375)
+vtop_high top_high 0 pwl(0 1.5 430n 1.5 433n 1.6375 490n 1.6375 3370n 0.0625 6250n 1.6375)
+
+* 1.05 V history
+rtop_low top_low inp_low 1k
+xpar_low inp_low 0 cap_cmim w=7u l=7u
+rcm_low vcm_source inn_low 1k
+xbias_low ibias_low ib_low ib_low_int ib_low_vtoi vdda 0 bias
+xload_low_int ib_low_int ib_low_int 0 0 sg13_hv_nmos w=4u l=2u
+xload_low_vtoi ib_low_vtoi ib_low_vtoi 0 0 sg13_hv_nmos w=4u l=2u
+xcomp_low inp_low inn_low out_low ib_low vdda 0 comparator
+xdown_low out_low cmp_low vdda vddd 0 level_down
+
+* 2.35 V history
+rtop_high top_high inp_high 1k
+xpar_high inp_high 0 cap_cmim w=7u l=7u
+rcm_high vcm_source inn_high 1k
+xbias_high ibias_high ib_high ib_high_int ib_high_vtoi vdda 0 bias
+xload_high_int ib_high_int ib_high_int 0 0 sg13_hv_nmos w=4u l=2u
+xload_high_vtoi ib_high_vtoi ib_high_vtoi 0 0 sg13_hv_nmos w=4u l=2u
+xcomp_high inp_high inn_high out_high ib_high vdda 0 comparator
+xdown_high out_high cmp_high vdda vddd 0 level_down
+
+.save v(vdda) v(out_low) v(out_high)
+
+.control
+tran 0.2n 6050n 0 0.5n
+
+let out_mid = v(vdda)[0] / 2
+
+* find the output edges after the fall starts
+meas tran edge_fall_low when v(out_low)=$&out_mid rise=1 td=500n
+meas tran edge_rise_low when v(out_low)=$&out_mid fall=1 td=3400n
+meas tran edge_fall_high when v(out_high)=$&out_mid rise=1 td=500n
+meas tran edge_rise_high when v(out_high)=$&out_mid fall=1 td=3400n
+
+* subtract the ideal crossings of 1.5 V at 0.546875 mV/ns
+let delay_fall_1v05 = edge_fall_low * 1e9 - 3118.5714
+let delay_rise_1v05 = edge_rise_low * 1e9 - 3621.4286
+let delay_fall_2v35 = edge_fall_high * 1e9 - 741.4286
+let delay_rise_2v35 = edge_rise_high * 1e9 - 5998.5714
+
+* take the worst change and mismatch
+let delay_change = abs(delay_fall_2v35 - delay_fall_1v05)
+if abs(delay_rise_2v35 - delay_rise_1v05) > delay_change
+  let delay_change = abs(delay_rise_2v35 - delay_rise_1v05)
+end
+let delay_mismatch = abs(delay_rise_1v05 - delay_fall_1v05)
+if abs(delay_rise_2v35 - delay_fall_2v35) > delay_mismatch
+  let delay_mismatch = abs(delay_rise_2v35 - delay_fall_2v35)
+end
+
+echo "delay_fall_1v05_ns = $&delay_fall_1v05"
+echo "delay_rise_1v05_ns = $&delay_rise_1v05"
+echo "delay_fall_2v35_ns = $&delay_fall_2v35"
+echo "delay_rise_2v35_ns = $&delay_rise_2v35"
+echo "delay_change_ns = $&delay_change"
+echo "delay_mismatch_ns = $&delay_mismatch"
+.endc
+
+.end

@@ -1,0 +1,52 @@
+lysramp controller smoke test
+
+.param vddd=1.2
+.include $ROOT/bench/ctrl.inc
+
+* Clock, reset and a code 512 pulse
+* Reset is released between clock edges, so cycle 0 starts at 105 ns and
+* the vertex falls at 3475 ns. The pulse is 2882.5 ns wide (code 512.5)
+* and centred there.
+vclk clk_source 0 pulse(0 {vddd} 0 100p 100p 2.4n 5n)
+vrst rst_source 0 pulse(0 {vddd} 101.2n 100p 100p 1 2)
+vcmp cmp_source 0 pulse(0 {vddd} 2033.7n 100p 100p 2882.4n 10u)
+rclk clk_source clk 1k
+rrst rst_source rst_n 1k
+rcmp cmp_source cmp 1k
+
+xctrl clk rst_n cmp trk top irst rmp dn up valid over under
++ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
++ ctrl
+
+.control
+save valid over under code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
+tran 1n 6400n
+
+* Read the result at the end
+* Bits are read at 0.6 V, within 10% of half vddd at every corner.
+let last = length(time) - 1
+let code = 0
+let count = 0
+let weight = 1
+let bit = 0
+while bit < 12
+  if bit < 10
+    let code = code + weight * (v(code{$&bit})[last] gt 0.6)
+  end
+  let count = count + weight * (v(count{$&bit})[last] gt 0.6)
+  let weight = weight * 2
+  let bit = bit + 1
+end
+let valid_out = v(valid)[last] gt 0.6
+let over_out = v(over)[last] gt 0.6
+let under_out = v(under)[last] gt 0.6
+echo "code = $&code"
+echo "count = $&count"
+echo "valid = $&valid_out"
+echo "over = $&over_out"
+echo "under = $&under_out"
+.endc
+
+.end

@@ -1,0 +1,102 @@
+* integrator loop gain
+
+* supplies
+vdda vdda 0 {vdd}
+vhigh high 0 {vdd}
+vlow low 0 0
+
+* shared bench levels, each copy through its own 1 kOhm
+vcm_src vcm_in 0 dc 1.5 ac 1
+vstart_src vstart_in 0 2.4875
+
+* Loop gain by series injection at the non-inverting input: the loop closes inside the
+* cell, so the AC source in series with vcm is the break and T = v(sum) / (v(vcm) - v(sum)).
+
+* reset: unity feedback into Cf, sampler ramp gate open
+rcm_a vcm_in vcm_a 1k
+rst_a vstart_in vstart_a 1k
+rirst_a high irst_a 1k
+rirstb_a low irstb_a 1k
+ibias_a vdda ibias_a dc 10u
+xbias_a ibias_a ib_comp_a ib_int_a ib_vtoi_a vdda 0 bias
+xcore_a sum_a ramp_a vcm_a vstart_a irst_a irstb_a ib_int_a vdda 0 ramp_core
+iref_a vdda iref_a dc 2.5u
+xsource_a iref_a sum_a low high low high vcm_a vdda 0 ramp_source
+xsampler_a vcm_a ramp_a top_a low high low high low high vcm_a vdda 0 sampler
+rbleed_a top_a vcm_a 1e12
+xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
+
+* integrating at 0.9, 1.5 and 2.5 V out, ramp into Cs and the comparator input. The output
+* level is set by a DC source in series with 1 TOhm from the output to sum.
+.subckt integrating vcm_in vstart_in high low vdda params: out_dc=1.5
+rcm vcm_in vcm 1k
+rst vstart_in vstart 1k
+rirst low irst 1k
+rirstb high irstb 1k
+ibias vdda ibias dc 10u
+xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
+xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
+iref vdda iref dc 2.5u
+xsource iref sum low high low high vcm vdda 0 ramp_source
+xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
+rbleed top vcm 1e12
+xcomp top vcm out ib_comp vdda 0 comparator
+rfb ramp fb 1e12
+vfb fb sum dc {out_dc - 1.5}
+.ends integrating
+xint_low vcm_in vstart_in high low vdda integrating out_dc=0.9
+xint_mid vcm_in vstart_in high low vdda integrating out_dc=1.5
+xint_high vcm_in vstart_in high low vdda integrating out_dc=2.5
+
+.nodeset v(xint_low.ramp)=0.9 v(xint_mid.ramp)=1.5 v(xint_high.ramp)=2.5
+
+.save v(sum_a) v(vcm_a) v(xint_low.sum) v(xint_low.vcm) v(xint_mid.sum) v(xint_mid.vcm)
++ v(xint_high.sum) v(xint_high.vcm) v(ramp_a) v(xint_low.ramp) v(xint_mid.ramp) v(xint_high.ramp)
+.ac dec 20 10 1g
+
+.control
+run
+
+* each configuration's loop gain
+let t_reset = v(sum_a) / (v(vcm_a) - v(sum_a))
+let t_low = v(xint_low.sum) / (v(xint_low.vcm) - v(xint_low.sum))
+let t_mid = v(xint_mid.sum) / (v(xint_mid.vcm) - v(xint_mid.sum))
+let t_high = v(xint_high.sum) / (v(xint_high.vcm) - v(xint_high.sum))
+let db_reset = db(t_reset)
+let db_low = db(t_low)
+let db_mid = db(t_mid)
+let db_high = db(t_high)
+let ph_reset = 180 / pi * cph(t_reset)
+let ph_low = 180 / pi * cph(t_low)
+let ph_mid = 180 / pi * cph(t_mid)
+let ph_high = 180 / pi * cph(t_high)
+
+* crossings and phase there
+meas ac ugf_reset when db_reset=0
+meas ac ugf_low when db_low=0
+meas ac ugf_mid when db_mid=0
+meas ac ugf_high when db_high=0
+meas ac phase_reset find ph_reset when db_reset=0
+meas ac phase_low find ph_low when db_low=0
+meas ac phase_mid find ph_mid when db_mid=0
+meas ac phase_high find ph_high when db_high=0
+meas ac gain_low find db_low at=10
+meas ac gain_mid find db_mid at=10
+meas ac gain_high find db_high at=10
+
+* worst of the four
+let pm_reset_deg = 180 + phase_reset
+let pm_integrating_deg = 180 + min(phase_low, min(phase_mid, phase_high))
+let pm_deg = min(pm_reset_deg, pm_integrating_deg)
+let ugf_mhz = ugf_reset / 1e6
+let ugf_integrating_mhz = ugf_mid / 1e6
+let dc_gain_db = min(gain_low, min(gain_mid, gain_high))
+echo "pm_reset_deg = $&pm_reset_deg"
+echo "pm_integrating_deg = $&pm_integrating_deg"
+echo "pm_deg = $&pm_deg"
+echo "ugf_mhz = $&ugf_mhz"
+echo "ugf_integrating_mhz = $&ugf_integrating_mhz"
+echo "dc_gain_db = $&dc_gain_db"
+.endc
+
+.end

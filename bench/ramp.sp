@@ -1,0 +1,116 @@
+* ramp generator frame
+
+.param trim_code = 26
+
+* supplies
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+
+* bench levels; vcm takes the idle ramp currents, so its source is 100 Ohm to keep it within 0.25 mV
+vcm_src vcm_in 0 1.5
+rcm vcm_in vcm 100
+vstart_src vstart_in 0 2.4875
+rstart vstart_in vstart 1k
+vref_src vref_in 0 1.2
+rref vref_in vref 1k
+vin_src vin_in 0 1.7
+rin vin_in vin 1k
+ibias vdda ibias dc 10u
+
+* trim bits at vddd levels
+vtrim0 trim0_in 0 {vddd * (floor(trim_code / 1) - 2 * floor(trim_code / 2))}
+vtrim1 trim1_in 0 {vddd * (floor(trim_code / 2) - 2 * floor(trim_code / 4))}
+vtrim2 trim2_in 0 {vddd * (floor(trim_code / 4) - 2 * floor(trim_code / 8))}
+vtrim3 trim3_in 0 {vddd * (floor(trim_code / 8) - 2 * floor(trim_code / 16))}
+vtrim4 trim4_in 0 {vddd * (floor(trim_code / 16) - 2 * floor(trim_code / 32))}
+vtrim5 trim5_in 0 {vddd * (floor(trim_code / 32) - 2 * floor(trim_code / 64))}
+rtrim0 trim0_in trim0 1k
+rtrim1 trim1_in trim1 1k
+rtrim2 trim2_in trim2 1k
+rtrim3 trim3_in trim3 1k
+rtrim4 trim4_in trim4 1k
+rtrim5 trim5_in trim5 1k
+
+* frame phases at vddd levels, 100 ps edges
+virst irst_in 0 pwl(0 {vddd} 300n {vddd} 300.1n 0)
+vdn dn_in 0 pwl(0 0 490n 0 490.1n {vddd} 3370n {vddd} 3370.1n 0)
+vup up_in 0 pwl(0 0 3370n 0 3370.1n {vddd} 6250n {vddd} 6250.1n 0)
+rirst irst_in irst 1k
+rdn dn_in dn 1k
+rup up_in up 1k
+
+* sampler phases at vdda levels: track to 410 ns, top plate reset to 400 ns, ramp gate from 430 ns
+vtrk trk_in 0 pwl(0 {vdd} 410n {vdd} 410.1n 0)
+vtrkb trkb_in 0 pwl(0 0 410n 0 410.1n {vdd})
+vtop top_in 0 pwl(0 {vdd} 400n {vdd} 400.1n 0)
+vtopb topb_in 0 pwl(0 0 400n 0 400.1n {vdd})
+vrmp rmp_in 0 pwl(0 0 430n 0 430.1n {vdd})
+vrmpb rmpb_in 0 pwl(0 {vdd} 430n {vdd} 430.1n 0)
+rtrk trk_in trk 1k
+rtrkb trkb_in trkb 1k
+rtop top_in top 1k
+rtopb topb_in topb 1k
+rrmp rmp_in rmp 1k
+rrmpb rmpb_in rmpb 1k
+
+* level shifters
+xup_irst irst irst_h irstb_h vdda vddd 0 level_up
+xup_dn dn dn_h dnb_h vdda vddd 0 level_up
+xup_up up up_h upb_h vdda vddd 0 level_up
+xup_trim0 trim0 trim0_h trim0b_h vdda vddd 0 level_up
+xup_trim1 trim1 trim1_h trim1b_h vdda vddd 0 level_up
+xup_trim2 trim2 trim2_h trim2b_h vdda vddd 0 level_up
+xup_trim3 trim3 trim3_h trim3b_h vdda vddd 0 level_up
+xup_trim4 trim4 trim4_h trim4b_h vdda vddd 0 level_up
+xup_trim5 trim5 trim5_h trim5b_h vdda vddd 0 level_up
+
+* ramp generator
+xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
+xvtoi vref trim0_h trim0b_h trim1_h trim1b_h trim2_h trim2b_h trim3_h trim3b_h trim4_h trim4b_h
++ trim5_h trim5b_h ib_vtoi iref vdda 0 vtoi
+viref iref iref_load 0
+xsource iref_load sum dn_h dnb_h up_h upb_h vcm vdda 0 ramp_source
+xcore sum ramp vcm vstart irst_h irstb_h ib_int vdda 0 ramp_core
+
+* load: sampler and comparator, comparator output into 20 fF
+xsampler vin ramp topp trk trkb rmp rmpb top topb vcm vdda 0 sampler
+xcomp topp vcm cmp ib_comp vdda 0 comparator
+xcmp_load cmp 0 cap_cmim w=3.6u l=3.6u
+
+.save v(ramp) v(dn_h) v(vdda) i(viref)
+.tran 1n 6400n
+
+.control
+run
+
+* levels and crossings
+meas tran start_v find v(ramp) at=485n
+meas tran vertex_v min v(ramp) from=490n to=6250n
+meas tran t_fall_230 when v(ramp)=2.30 fall=1 td=490n
+meas tran t_fall_110 when v(ramp)=1.10 fall=1 td=490n
+meas tran t_rise_110 when v(ramp)=1.10 rise=1 td=3370n
+meas tran t_rise_230 when v(ramp)=2.30 rise=1 td=3370n
+meas tran t_fall_170 when v(ramp)=1.70 fall=1 td=490n
+meas tran t_rise_170 when v(ramp)=1.70 rise=1 td=3370n
+let dn_level = v(dn_h) / v(vdda)
+meas tran dn_width trig dn_level val=0.5 rise=1 targ dn_level val=0.5 fall=1
+meas tran iref_avg avg i(viref) from=100n to=300n
+
+* figures
+let fall_slope_mv_us = 1200 / ((t_fall_110 - t_fall_230) * 1e6)
+let rise_slope_mv_us = 1200 / ((t_rise_230 - t_rise_110) * 1e6)
+let t_fall_170_ns = t_fall_170 * 1e9
+let t_rise_170_ns = t_rise_170 * 1e9
+let fall_time_ns = dn_width * 1e9
+let iref_ua = iref_avg * 1e6
+echo "start_v = $&start_v"
+echo "vertex_v = $&vertex_v"
+echo "fall_slope_mv_us = $&fall_slope_mv_us"
+echo "rise_slope_mv_us = $&rise_slope_mv_us"
+echo "t_fall_170_ns = $&t_fall_170_ns"
+echo "t_rise_170_ns = $&t_rise_170_ns"
+echo "fall_time_ns = $&fall_time_ns"
+echo "iref_ua = $&iref_ua"
+.endc
+
+.end

@@ -1,0 +1,74 @@
+* vtoi: trimmed voltage-to-current converter
+
+.subckt vtoi vref trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b
++ ib iref vdda vssa
+
+* bias diode, gm/ID 8, L 2u: 1.2 uA/um
+xmn_bias ib ib vssa vssa sg13_hv_nmos w=8u l=2u ng=2
+
+* PMOS bias diode, 10 uA, gm/ID 8, L 1u: 0.77 uA/um
+xmn_pbias pbias ib vssa vssa sg13_hv_nmos w=8u l=2u ng=2
+xmp_pbias pbias pbias vdda vdda sg13_hv_pmos w=14u l=1u ng=2
+
+* tail, 10 uA
+xmp_tail tail pbias vdda vdda sg13_hv_pmos w=14u l=1u ng=2
+
+* PMOS input pair, gm/ID 12, L 1u: 0.27 uA/um
+xmp_inn mirror fb tail vdda sg13_hv_pmos w=20u l=1u ng=4
+xmp_inp first vref tail vdda sg13_hv_pmos w=20u l=1u ng=4
+
+* NMOS load, gm/ID 10, L 2u: 0.68 uA/um
+xmn_mirror mirror mirror vssa vssa sg13_hv_nmos w=8u l=2u ng=2
+xmn_load first mirror vssa vssa sg13_hv_nmos w=8u l=2u ng=2
+
+* output stage, 10 uA
+xmn_drive gate first vssa vssa sg13_hv_nmos w=16u l=2u ng=4
+xmp_source gate pbias vdda vdda sg13_hv_pmos w=14u l=1u ng=2
+
+* Miller capacitor 1 pF with a 15 kOhm nulling resistor
+xcc first miller cap_cmim w=25.7u l=25.7u
+xrz miller gate vssa rppd w=1u l=58u
+
+* follower, gm/ID 12, L 1u: 0.93 uA/um
+xmn_follow drain gate fb vssa sg13_hv_nmos w=12u l=1u ng=2
+
+* rhigh share for TC, 9.23 kOhm
+xr_tc fb top vssa rhigh w=1u l=6.14u
+
+* fixed rppd, 86.55 kOhm
+xr_fix0 top fix1 vssa rppd w=1u l=83.95u
+xr_fix1 fix1 fix2 vssa rppd w=1u l=83.95u
+xr_fix2 fix2 fix3 vssa rppd w=1u l=83.95u
+xr_fix3 fix3 seg5 vssa rppd w=1u l=83.95u
+
+* Trim segments are 912 Ohm x 2^k plus one switch resistance (about 37 Ohm), so a shorted
+* segment leaves the same step as an open one.
+xr_trim5 seg5 seg4 vssa rppd w=1u l=113.5u
+xr_trim4 seg4 seg3 vssa rppd w=1u l=56.67u
+xr_trim3 seg3 seg2 vssa rppd w=1u l=28.27u
+xr_trim2 seg2 seg1 vssa rppd w=1u l=14.07u
+xr_trim1 seg1 seg0 vssa rppd w=1u l=6.97u
+xr_trim0 seg0 vssa vssa rppd w=1u l=3.42u
+
+* trim switches short a segment while its bit is low
+xmn_trim5 seg5 trim5b seg4 vssa sg13_hv_nmos w=40u l=0.45u ng=8
+xmn_trim4 seg4 trim4b seg3 vssa sg13_hv_nmos w=40u l=0.45u ng=8
+xmn_trim3 seg3 trim3b seg2 vssa sg13_hv_nmos w=40u l=0.45u ng=8
+xmn_trim2 seg2 trim2b seg1 vssa sg13_hv_nmos w=40u l=0.45u ng=8
+xmn_trim1 seg1 trim1b seg0 vssa sg13_hv_nmos w=40u l=0.45u ng=8
+xmn_trim0 seg0 trim0b vssa vssa sg13_hv_nmos w=40u l=0.45u ng=8
+
+* cascode bias, 2.5 uA
+xmn_cbias pcas ib vssa vssa sg13_hv_nmos w=2u l=2u ng=1
+xmp_cbias pcas pcas vdda vdda sg13_hv_pmos w=2u l=7u ng=1
+
+* Low-voltage cascode mirror. A stacked-diode cascode would put the follower drain
+* below its source at 3.0 V and -40 C.
+xmp_diode inner drain vdda vdda sg13_hv_pmos w=28u l=2u ng=4
+xmp_diode_cas drain pcas inner vdda sg13_hv_pmos w=24u l=1u ng=4
+
+* output, 2.5 uA
+xmp_out outer drain vdda vdda sg13_hv_pmos w=7u l=2u ng=1
+xmp_out_cas iref pcas outer vdda sg13_hv_pmos w=6u l=1u ng=1
+
+.ends vtoi

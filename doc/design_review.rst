@@ -1,0 +1,75 @@
+Design review
+=============
+
+The plan of lysramp was reviewed before any circuit was drawn, by readings that worked concrete
+cases through it: headroom, range, stability and start-up at the worst corner, the controller's
+sequences and the CPU time of the longest run. A second reading of the plan against the
+specification followed. Every finding below was fixed in the plan or the circuit, and each keeps
+the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - The ramp slope goes as 1/(R Cf), and the kit's passive corners move R Cf from 0.80 (bcs) to
+       1.22 (wcs). A trim of +/-20% leaves fast_cold about 4% fast, which breaks the gain row and
+       the 1.05 V code.
+     - high
+     - R spans 0.80 to 1.28 of 120 kOhm in 64 steps of 0.76%, with the rhigh segment compensating
+       the rppd temperature coefficient.
+     - conv3 prints the trim code at every corner (row trim_range, codes 2 to 61); gain_error and
+       conv_corners at every corner; ramp bench at codes 0 and 63 with bcs and wcs passives.
+   * - DR2
+     - The integrator follows its current about 11 ns late. Reading the ramp's offset from the
+       fitted fall line against vstart counts that lag as 6 to 7.5 mV of offset, although it
+       cancels in the converter.
+     - high
+     - The ramp's share of offset is taken from the pulse width at 1.70 V, in which a delay
+       common to both crossings cancels.
+     - offset row at every corner; tests of the measure (delayed triangle, vertex moved by 1 mV,
+       both slopes scaled by 1.25).
+   * - DR3
+     - A difference between the up and down slopes widens every pulse, an offset of 787.5 mV per
+       unit of difference. Small mirror devices give 4 to 5 mV of sigma, which no bench saw.
+     - high
+     - Source and sink are mirrored from one PMOS reference leg, with mirror devices of at least
+       300 um2 at gm/ID of 4 or less. The offset deck holds vtoi, ramp_source, ramp_core and the
+       dn and up shifters under one mismatch draw.
+     - offset row (30 samples, every corner); tests of the measure with fall faster than rise
+       and the reverse; the 1.70 V code of conv3 at every corner.
+   * - DR4
+     - With irst released late the integrator is still settling when the ramp reaches the
+       bottom plate, so cmp fires before the fall and its pulse reaches into the count window.
+     - medium
+     - irst falls at cycle 60, the window runs from cycle 100 to 1252, and a synchronised cmp
+       that is high at the window's first sample marks the conversion over.
+     - controller test that holds cmp high across the window's opening and expects over and no
+       count; conversions at 2.40 V and 2.48 V at slow_hot are listed as not yet run.
+   * - DR5
+     - The code is floor(x + phase), so a change of either crossing delay with the input level
+       moves the pulse centre against the clock and the 1.70 V deviation reaches 1.5 LSB.
+     - medium
+     - Each crossing delay is held within +/-0.25 ns between 1.05 V and 2.35 V by clamping the
+       preamplifier outputs, so every crossing starts from the same state.
+     - dev_1v70 at every corner; the comparator deck prints both crossing delays for the 1.05 V
+       and 2.35 V top-plate histories.
+   * - DR6
+     - A trim search by bisection on whole conversions costs six conversions, which takes conv5
+       to about 33 minutes on one core.
+     - medium
+     - Each trim search runs on the ramp blocks alone, in at most seven short runs.
+     - the trim search's run count printed by conv5 and conv3; CI times in the design notes.
+   * - SR1
+     - vdda and vddd are separate supplies, but every locked corner moves them together. At ss,
+       -40 C with vdda 3.6 V and vddd 1.08 V the level shifter's cross-coupled PMOS is stronger
+       than at slow_cold while its pull-downs are not, so a shifter sized at 3.0 V can stick or
+       switch late.
+     - medium
+     - level_up is sized at ss, -40 C, vdda 3.6 V and vddd 1.08 V.
+     - level_up rows at every corner and at slow_cold with vdda 3.6 V.
