@@ -27,8 +27,8 @@ rbleed_a top_a vcm_a 1e12
 xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
 
 * integrating at 0.9, 1.5 and 2.5 V out, ramp into Cs and the comparator input. The output
-* level is set by a DC source in series with 1 TOhm from the output to sum.
-.subckt integrating vcm_in vstart_in high low vdda params: out_dc=1.5
+* level is set by a DC source in series with 1 TH from the output to sum.
+.subckt integrating vcm_in vstart_in high low vdda sum ramp
 rcm vcm_in vcm 1k
 rst vstart_in vstart 1k
 rirst low irst 1k
@@ -41,27 +41,41 @@ xsource iref sum low high low high vcm vdda 0 ramp_source
 xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
 rbleed top vcm 1e12
 xcomp top vcm out ib_comp vdda 0 comparator
-rfb ramp fb 1e12
-vfb fb sum dc {out_dc - 1.5}
 .ends integrating
-xint_low vcm_in vstart_in high low vdda integrating out_dc=0.9
-xint_mid vcm_in vstart_in high low vdda integrating out_dc=1.5
-xint_high vcm_in vstart_in high low vdda integrating out_dc=2.5
+xint_low vcm_in vstart_in high low vdda sum_low ramp_low integrating
+xint_mid vcm_in vstart_in high low vdda sum_mid ramp_mid integrating
+xint_high vcm_in vstart_in high low vdda sum_high ramp_high integrating
+lfb_low ramp_low fb_low 1e12
+lfb_mid ramp_mid fb_mid 1e12
+lfb_high ramp_high fb_high 1e12
+rfb_low fb_low shift_low 1meg
+rfb_mid fb_mid shift_mid 1meg
+rfb_high fb_high shift_high 1meg
+vfb_low shift_low sum_low dc -0.6
+vfb_mid shift_mid sum_mid dc 0
+vfb_high shift_high sum_high dc 1.0
 
-.nodeset v(xint_low.ramp)=0.9 v(xint_mid.ramp)=1.5 v(xint_high.ramp)=2.5
 
-.save v(sum_a) v(vcm_a) v(xint_low.sum) v(xint_low.vcm) v(xint_mid.sum) v(xint_mid.vcm)
-+ v(xint_high.sum) v(xint_high.vcm) v(ramp_a) v(xint_low.ramp) v(xint_mid.ramp) v(xint_high.ramp)
-.ac dec 20 10 1g
+* starting guess for the integrating copies
+.nodeset v(ramp_low)=0.9 v(ramp_mid)=1.5 v(ramp_high)=2.5 v(sum_low)=1.5 v(sum_mid)=1.5 v(sum_high)=1.5
 
+.save v(sum_a) v(vcm_a) v(sum_low) v(xint_low.vcm) v(sum_mid) v(xint_mid.vcm)
++ v(sum_high) v(xint_high.vcm) v(ramp_a) v(ramp_low) v(ramp_mid) v(ramp_high)
 .control
-run
+* output levels of the integrating copies
+op
+echo "out_low_v = $&v(ramp_low)"
+echo "out_high_v = $&v(ramp_high)"
+echo "sum_low_v = $&v(sum_low)"
+echo "sum_high_v = $&v(sum_high)"
 
-* each configuration's loop gain
+* loop gains
+ac dec 20 10 1g
+
 let t_reset = v(sum_a) / (v(vcm_a) - v(sum_a))
-let t_low = v(xint_low.sum) / (v(xint_low.vcm) - v(xint_low.sum))
-let t_mid = v(xint_mid.sum) / (v(xint_mid.vcm) - v(xint_mid.sum))
-let t_high = v(xint_high.sum) / (v(xint_high.vcm) - v(xint_high.sum))
+let t_low = v(sum_low) / (v(xint_low.vcm) - v(sum_low))
+let t_mid = v(sum_mid) / (v(xint_mid.vcm) - v(sum_mid))
+let t_high = v(sum_high) / (v(xint_high.vcm) - v(sum_high))
 let db_reset = db(t_reset)
 let db_low = db(t_low)
 let db_mid = db(t_mid)

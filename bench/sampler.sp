@@ -13,9 +13,11 @@ vramp ramp_source 0 pwl(0 2.4875 500n 2.4875 1940n 1.70)
 rramp ramp_source ramp 1k
 
 * controller phases at vddd
-vtrk trk_logic 0 pwl(0 {vddd} 410n {vddd} 410.1n 0)
+* Start with the ramp connected, as a frame ends, so that the input gate has
+* to track the full step from 2.4875 V to the input.
+vtrk trk_logic 0 pwl(0 0 10n 0 10.1n {vddd} 410n {vddd} 410.1n 0)
 vtop top_logic 0 pwl(0 {vddd} 400n {vddd} 400.1n 0)
-vrmp rmp_logic 0 pwl(0 0 430n 0 430.1n {vddd})
+vrmp rmp_logic 0 pwl(0 {vddd} 5n {vddd} 5.1n 0 430n 0 430.1n {vddd})
 rtrk trk_logic trk_in 1k
 rtop top_logic top_in 1k
 rrmp rmp_logic rmp_in 1k
@@ -43,16 +45,25 @@ meas tran top_crossing find v(topp) at=1990n
 meas tran bottom_tracked find v(xdut.bottom) at=399n
 meas tran input_level find v(vin) at=399n
 
+* time the bottom plate to settle within half an LSB after trk rises
+meas tran settled when v(xdut.bottom)=1.70068 fall=1
+
 * pedestal against 1.5 + 2.4875 - 1.70 V
 let pedestal = (top_held - 2.2875) * 1000
 
 * a higher top plate at the crossing delays the fall crossing, which reads a lower input
 let sampler_offset = -(top_crossing - 1.5) * 1000
 let track_error = (bottom_tracked - input_level) * 1000
+let track_settle = settled * 1e9 - 10
+
+* top-plate swing over ramp swing, set by the top-plate parasitics
+let plate_gain = (top_held - top_crossing) / (2.4875 - 1.70)
 
 echo "pedestal_mv = $&pedestal"
 echo "sampler_offset_mv = $&sampler_offset"
 echo "track_error_mv = $&track_error"
+echo "plate_gain = $&plate_gain"
+echo "track_settle_ns = $&track_settle"
 .endc
 
 .end

@@ -2,7 +2,7 @@
 
 .subckt comparator inp inn out ib vdda vssa
 
-* bias diode, 10 uA from the bias block
+* bias diode, 10 uA from the bias block, gm/ID 5, L 2u: 2.5 uA/um
 xmb_diode ib ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 
 * tail, 100 uA
@@ -13,11 +13,12 @@ xmb_tail2 tail ib vssa vssa sg13_hv_nmos w=36u l=2u ng=9
 xmi_p outn inp tail vssa sg13_hv_nmos w=32u l=1u ng=8
 xmi_n outp inn tail vssa sg13_hv_nmos w=32u l=1u ng=8
 
-* diode loads clamp the preamplifier swing
+* diode loads clamp the preamplifier swing, gm/ID about 3, gain about 4
 xml_p outn outn vdda vdda sg13_hv_pmos w=6u l=1u ng=2
 xml_n outp outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
 
-* bleed keeps the off side conducting, 10 uA each
+* Keep 10 uA in each load when the pair is fully switched, so that every
+* crossing starts from the same preamplifier state whatever the overdrive was.
 xmc_p outn ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xmc_n outp ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 
@@ -27,14 +28,17 @@ xmg_r mirror outn vdda vdda sg13_hv_pmos w=6u l=1u ng=2
 xmg_d mirror mirror vssa vssa sg13_hv_nmos w=12u l=2u ng=3
 xmg_n gain mirror vssa vssa sg13_hv_nmos w=12u l=2u ng=3
 
-* two diodes hold the gain node near 1.8 V when high, so both edges swing about 0.8 V to the trip point
+* Hold the gain node near 1.8 V when high, so that both edges swing about
+* 0.8 V to the trip point and the two crossing delays match.
 xmk_top gain gain clamp vssa sg13_hv_nmos w=4u l=0.45u ng=1
 xmk_bottom clamp clamp vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1
 
-* output inverters
-* first inverter trips low, near the mirror diode voltage, to match drain voltages
+* The first inverter trips near 1.0 V, close to the mirror diode voltage,
+* to match the drain voltages of the gain stage and keep its offset low.
 xmv1_n mid gain vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1
 xmv1_p mid gain vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+
+* output inverter
 xmv2_n out mid vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1
 xmv2_p out mid vdda vdda sg13_hv_pmos w=5u l=0.4u ng=2
 
