@@ -144,9 +144,19 @@ def offset():
     print(f"offset_mv = {comparator + sampler + share:.4f}")
 
 
+def trim_ends():
+    """Ramp fall slope at both end codes against the nominal slope, where the trim is chosen."""
+    fast = ramp_run("trim_0", 0, at_trim=True)["fall_slope_mv_us"]
+    slow = ramp_run(f"trim_{measure.TRIM_CODES - 1}", measure.TRIM_CODES - 1, at_trim=True)["fall_slope_mv_us"]
+    print(f"slope_code0_mv_us = {fast:.3f}")
+    print(f"slope_code63_mv_us = {slow:.3f}")
+    print(f"fast_end_pct = {100.0 * (fast / measure.TARGET_SLOPE_MV_US - 1.0):.3f}")
+    print(f"slow_end_pct = {100.0 * (1.0 - slow / measure.TARGET_SLOPE_MV_US):.3f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conv5", "conv3", "offset"])
+    parser.add_argument("mode", choices=["conv5", "conv3", "offset", "trim_ends"])
     mode = parser.parse_args().mode
     print(f"convert: {mode} at {environment('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
     if mode == "conv5":
@@ -159,8 +169,10 @@ def main():
         print(f"dev_1v70_signed_lsb = {deviation:.3f}")
         print(f"gain_error_pct = {abs(gain):.3f}")
         print(f"gain_error_signed_pct = {gain:.3f}")
-    else:
+    elif mode == "offset":
         offset()
+    else:
+        trim_ends()
 
 
 if __name__ == "__main__":

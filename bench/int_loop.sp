@@ -9,6 +9,9 @@ vlow low 0 0
 vcm_src vcm_in 0 dc 1.5 ac 1
 vstart_src vstart_in 0 2.4875
 
+* top plates rest 0.1 V below vcm, so the comparators settle to a decided state
+vrest rest 0 1.4
+
 * Loop gain by series injection at the non-inverting input: the loop closes inside the
 * cell, so the AC source in series with vcm is the break and T = v(sum) / (v(vcm) - v(sum)).
 
@@ -23,12 +26,13 @@ xcore_a sum_a ramp_a vcm_a vstart_a irst_a irstb_a ib_int_a vdda 0 ramp_core
 iref_a vdda iref_a dc 2.5u
 xsource_a iref_a sum_a low high low high vcm_a vdda 0 ramp_source
 xsampler_a vcm_a ramp_a top_a low high low high low high vcm_a vdda 0 sampler
-rbleed_a top_a vcm_a 1e12
+rbleed_a top_a rest 1e12
 xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
 
 * integrating at 0.9, 1.5 and 2.5 V out, ramp into Cs and the comparator input. The output
-* level is set by a DC source in series with 1 TH from the output to sum.
-.subckt integrating vcm_in vstart_in high low vdda sum ramp
+* level is set by a DC source in series with 1 TH and 1 MOhm from the output to sum, so the
+* loop closes only through Cf above 1 Hz.
+.subckt integrating vcm_in vstart_in rest high low vdda sum ramp
 rcm vcm_in vcm 1k
 rst vstart_in vstart 1k
 rirst low irst 1k
@@ -39,12 +43,13 @@ xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
 iref vdda iref dc 2.5u
 xsource iref sum low high low high vcm vdda 0 ramp_source
 xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
-rbleed top vcm 1e12
+rbleed top rest 1e12
 xcomp top vcm out ib_comp vdda 0 comparator
 .ends integrating
-xint_low vcm_in vstart_in high low vdda sum_low ramp_low integrating
-xint_mid vcm_in vstart_in high low vdda sum_mid ramp_mid integrating
-xint_high vcm_in vstart_in high low vdda sum_high ramp_high integrating
+xint_low vcm_in vstart_in rest high low vdda sum_low ramp_low integrating
+xint_mid vcm_in vstart_in rest high low vdda sum_mid ramp_mid integrating
+xint_high vcm_in vstart_in rest high low vdda sum_high ramp_high integrating
+* DC paths and output levels
 lfb_low ramp_low fb_low 1e12
 lfb_mid ramp_mid fb_mid 1e12
 lfb_high ramp_high fb_high 1e12
@@ -56,9 +61,6 @@ vfb_mid shift_mid sum_mid dc 0
 vfb_high shift_high sum_high dc 1.0
 
 
-* starting guess for the integrating copies
-.nodeset v(ramp_low)=0.9 v(ramp_mid)=1.5 v(ramp_high)=2.5 v(sum_low)=1.5 v(sum_mid)=1.5 v(sum_high)=1.5
-
 .save v(sum_a) v(vcm_a) v(sum_low) v(xint_low.vcm) v(sum_mid) v(xint_mid.vcm)
 + v(sum_high) v(xint_high.vcm) v(ramp_a) v(ramp_low) v(ramp_mid) v(ramp_high)
 .control
@@ -66,8 +68,6 @@ vfb_high shift_high sum_high dc 1.0
 op
 echo "out_low_v = $&v(ramp_low)"
 echo "out_high_v = $&v(ramp_high)"
-echo "sum_low_v = $&v(sum_low)"
-echo "sum_high_v = $&v(sum_high)"
 
 * loop gains
 ac dec 20 10 1g

@@ -78,7 +78,9 @@ xcomp topp vcm cmp ib_comp vdda 0 comparator
 xcmp_load cmp 0 cap_cmim w=3.6u l=3.6u
 
 .save v(ramp) v(dn_h) v(vdda) i(viref)
-.tran 1n 6400n
+
+* The ramp is linear between the switching events, so 5 ns steps lose nothing in its crossings.
+.tran 5n 6400n
 
 .control
 run
@@ -86,31 +88,44 @@ run
 * levels and crossings
 meas tran start_v find v(ramp) at=485n
 meas tran vertex_v min v(ramp) from=490n to=6250n
-meas tran t_fall_230 when v(ramp)=2.30 fall=1 td=490n
-meas tran t_fall_110 when v(ramp)=1.10 fall=1 td=490n
-meas tran t_rise_110 when v(ramp)=1.10 rise=1 td=3370n
-meas tran t_rise_230 when v(ramp)=2.30 rise=1 td=3370n
 meas tran t_fall_170 when v(ramp)=1.70 fall=1 td=490n
 meas tran t_rise_170 when v(ramp)=1.70 rise=1 td=3370n
 let dn_level = v(dn_h) / v(vdda)
 meas tran dn_width trig dn_level val=0.5 rise=1 targ dn_level val=0.5 fall=1
 meas tran iref_avg avg i(viref) from=100n to=300n
 
-* figures
-let fall_slope_mv_us = 1200 / ((t_fall_110 - t_fall_230) * 1e6)
-let rise_slope_mv_us = 1200 / ((t_rise_230 - t_rise_110) * 1e6)
+* crossing figures, printed before the fit leaves the transient plot
 let t_fall_170_ns = t_fall_170 * 1e9
 let t_rise_170_ns = t_rise_170 * 1e9
 let fall_time_ns = dn_width * 1e9
 let iref_ua = iref_avg * 1e6
 echo "start_v = $&start_v"
 echo "vertex_v = $&vertex_v"
-echo "fall_slope_mv_us = $&fall_slope_mv_us"
-echo "rise_slope_mv_us = $&rise_slope_mv_us"
 echo "t_fall_170_ns = $&t_fall_170_ns"
 echo "t_rise_170_ns = $&t_rise_170_ns"
 echo "fall_time_ns = $&fall_time_ns"
 echo "iref_ua = $&iref_ua"
+
+* Fit each slope by least squares over 2 us of its edge, on a uniform grid. The windows stay
+* clear of the rails for every trim code, so the end codes can be fitted on the fall too.
+linearize v(ramp)
+let fall_window = (time ge 700e-9) * (time le 2700e-9)
+let rise_window = (time ge 3580e-9) * (time le 5580e-9)
+let fall_count = mean(fall_window)
+let fall_time_mean = mean(fall_window * time) / fall_count
+let fall_level_mean = mean(fall_window * v(ramp)) / fall_count
+let fall_covariance = mean(fall_window * (time - fall_time_mean) * (v(ramp) - fall_level_mean))
+let fall_variance = mean(fall_window * (time - fall_time_mean) * (time - fall_time_mean))
+let rise_count = mean(rise_window)
+let rise_time_mean = mean(rise_window * time) / rise_count
+let rise_level_mean = mean(rise_window * v(ramp)) / rise_count
+let rise_covariance = mean(rise_window * (time - rise_time_mean) * (v(ramp) - rise_level_mean))
+let rise_variance = mean(rise_window * (time - rise_time_mean) * (time - rise_time_mean))
+
+let fall_slope_mv_us = -1e-3 * fall_covariance / fall_variance
+let rise_slope_mv_us = 1e-3 * rise_covariance / rise_variance
+echo "fall_slope_mv_us = $&fall_slope_mv_us"
+echo "rise_slope_mv_us = $&rise_slope_mv_us"
 .endc
 
 .end

@@ -9,13 +9,13 @@ xmb_diode ib ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xmb_tail tail ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xmb_tail2 tail ib vssa vssa sg13_hv_nmos w=36u l=2u ng=9
 
-* input pair, gm/ID 10, L 1u: 1.5 uA/um
-xmi_p outn inp tail vssa sg13_hv_nmos w=32u l=1u ng=8
-xmi_n outp inn tail vssa sg13_hv_nmos w=32u l=1u ng=8
+* input pair, gm/ID 9, L 1.5u: 1 uA/um, 72 um2 for 1.2 mV of pair offset
+xmi_p outn inp tail vssa sg13_hv_nmos w=48u l=1.5u ng=12
+xmi_n outp inn tail vssa sg13_hv_nmos w=48u l=1.5u ng=12
 
-* diode loads clamp the preamplifier swing, gm/ID about 3, gain about 4
-xml_p outn outn vdda vdda sg13_hv_pmos w=6u l=1u ng=2
-xml_n outp outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
+* diode loads clamp the preamplifier swing, gm/ID about 3, gain about 4 (24 um2 for matching)
+xml_p outn outn vdda vdda sg13_hv_pmos w=12u l=2u ng=3
+xml_n outp outp vdda vdda sg13_hv_pmos w=12u l=2u ng=3
 
 * Keep 10 uA in each load when the pair is fully switched, so that every
 * crossing starts from the same preamplifier state whatever the overdrive was.
@@ -23,10 +23,10 @@ xmc_p outn ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xmc_n outp ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 
 * gain stage, 60 uA a side, sink mirrored from the other preamplifier side
-xmg_p gain outp vdda vdda sg13_hv_pmos w=6u l=1u ng=2
-xmg_r mirror outn vdda vdda sg13_hv_pmos w=6u l=1u ng=2
-xmg_d mirror mirror vssa vssa sg13_hv_nmos w=12u l=2u ng=3
-xmg_n gain mirror vssa vssa sg13_hv_nmos w=12u l=2u ng=3
+xmg_p gain outp vdda vdda sg13_hv_pmos w=12u l=2u ng=3
+xmg_r mirror outn vdda vdda sg13_hv_pmos w=12u l=2u ng=3
+xmg_d mirror mirror vssa vssa sg13_hv_nmos w=12u l=4u ng=3
+xmg_n gain mirror vssa vssa sg13_hv_nmos w=12u l=4u ng=3
 
 * Hold the gain node near 1.8 V when high, so that both edges swing about
 * 0.8 V to the trip point and the two crossing delays match.

@@ -14,9 +14,9 @@ xmr_p ramp rmpb bottom vdda sg13_hv_pmos w=20u l=0.4u ng=8
 xcs topp bottom cap_cmim w=36.5u l=36.5u
 
 * The reset switch is in series with the input gate while tracking, so it is
-* sized for about 1 kOhm as well. Half-size dummies take its channel charge.
-xms_reset topp top vcm vssa sg13_hv_nmos w=8u l=0.45u ng=2
-xms_dummy_top topp topb topp vssa sg13_hv_nmos w=4u l=0.45u ng=1
-xms_dummy_vcm vcm topb vcm vssa sg13_hv_nmos w=4u l=0.45u ng=1
+* sized for about 2 kOhm. Half-size dummies take its channel charge.
+xms_reset topp top vcm vssa sg13_hv_nmos w=4u l=0.45u ng=1
+xms_dummy_top topp topb topp vssa sg13_hv_nmos w=2u l=0.45u ng=1
+xms_dummy_vcm vcm topb vcm vssa sg13_hv_nmos w=2u l=0.45u ng=1
 
 .ends sampler

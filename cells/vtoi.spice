@@ -35,20 +35,21 @@ xmn_follow drain gate fb vssa sg13_hv_nmos w=12u l=1u ng=2
 * rhigh share for TC, 9.23 kOhm
 xr_tc fb top vssa rhigh w=1u l=6.14u
 
-* fixed rppd, 86.55 kOhm
-xr_fix0 top fix1 vssa rppd w=1u l=83.95u
-xr_fix1 fix1 fix2 vssa rppd w=1u l=83.95u
-xr_fix2 fix2 fix3 vssa rppd w=1u l=83.95u
-xr_fix3 fix3 seg5 vssa rppd w=1u l=83.95u
+* Fixed rppd, 86.65 kOhm. It sits 1.1% above the nominal line to centre the trim
+* codes at tt against the ramp sources' systematic gain.
+xr_fix0 top fix1 vssa rppd w=1u l=84.05u
+xr_fix1 fix1 fix2 vssa rppd w=1u l=84.05u
+xr_fix2 fix2 fix3 vssa rppd w=1u l=84.05u
+xr_fix3 fix3 seg5 vssa rppd w=1u l=84.05u
 
-* Trim segments are 912 Ohm x 2^k plus one switch resistance (about 37 Ohm), so a shorted
+* Trim segments are 936 Ohm x 2^k plus one switch resistance (about 37 Ohm), so a shorted
 * segment leaves the same step as an open one.
-xr_trim5 seg5 seg4 vssa rppd w=1u l=113.5u
-xr_trim4 seg4 seg3 vssa rppd w=1u l=56.67u
-xr_trim3 seg3 seg2 vssa rppd w=1u l=28.27u
-xr_trim2 seg2 seg1 vssa rppd w=1u l=14.07u
-xr_trim1 seg1 seg0 vssa rppd w=1u l=6.97u
-xr_trim0 seg0 vssa vssa rppd w=1u l=3.42u
+xr_trim5 seg5 seg4 vssa rppd w=1u l=116.49u
+xr_trim4 seg4 seg3 vssa rppd w=1u l=58.16u
+xr_trim3 seg3 seg2 vssa rppd w=1u l=29.01u
+xr_trim2 seg2 seg1 vssa rppd w=1u l=14.44u
+xr_trim1 seg1 seg0 vssa rppd w=1u l=7.15u
+xr_trim0 seg0 vssa vssa rppd w=1u l=3.51u
 
 * trim switches short a segment while its bit is low
 xmn_trim5 seg5 trim5b seg4 vssa sg13_hv_nmos w=40u l=0.45u ng=8
