@@ -156,10 +156,12 @@ def trim_ends():
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conv5", "conv3", "offset", "trim_ends"])
+    parser.add_argument("mode", choices=["conv1", "conv5", "conv3", "offset", "trim_ends"])
     mode = parser.parse_args().mode
     print(f"convert: {mode} at {environment('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
-    if mode == "conv5":
+    if mode == "conv1":
+        conversions([1.70])
+    elif mode == "conv5":
         conversions(CONV5_LEVELS)
     elif mode == "conv3":
         codes = conversions(CONV3_LEVELS)

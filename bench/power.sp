@@ -3,24 +3,26 @@ lysramp analog supply power over one frame
 .param vin_level = 1.70
 .param trim_code = 26
 
-* supplies
-vdda_src vdda 0 {vdd}
-vddd_src vddd 0 {vddd}
+* Supplies and levels rise from zero in 100 ns. The operating point with the controller's
+* bridges and the shifter latches powered does not converge, so the run starts unpowered
+* and the clock starts at 4 us, once the ramp mirrors have settled (time constant 0.5 us).
+vdda_src vdda 0 pwl(0 0 100n {vdd})
+vddd_src vddd 0 pwl(0 0 100n {vddd})
 
 * bench levels through their source impedance
-vin_src vin_drive 0 {vin_level}
+vin_src vin_drive 0 pwl(0 0 100n {vin_level})
 rin vin_drive vin 1k
-vcm_src vcm_drive 0 1.5
+vcm_src vcm_drive 0 pwl(0 0 100n 1.5)
 rcm vcm_drive vcm 50
-vstart_src vstart_drive 0 2.4875
+vstart_src vstart_drive 0 pwl(0 0 100n 2.4875)
 rstart vstart_drive vstart 50
-vref_src vref_drive 0 1.2
+vref_src vref_drive 0 pwl(0 0 100n 1.2)
 rref vref_drive vref 50
-ibias_src vdda ibias 10u
+ibias_src vdda ibias pwl(0 0 100n 10u)
 
 * clock and reset at vddd
-vclk clk 0 pulse(0 {vddd} 2.5n 100p 100p 2.4n 5n)
-vrst rst_n 0 pwl(0 0 200n 0 200.1n {vddd})
+vclk clk 0 pulse(0 {vddd} 3997.5n 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 4000n 0 4000.1n {vddd})
 
 * static trim bits
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
@@ -29,12 +31,12 @@ vrst rst_n 0 pwl(0 0 200n 0 200.1n {vddd})
 .param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
 .param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
 .param trim_bit5 = {floor(trim_code/32) - 2*floor(trim_code/64)}
-vtrim0 trim0_drive 0 {trim_bit0*vddd}
-vtrim1 trim1_drive 0 {trim_bit1*vddd}
-vtrim2 trim2_drive 0 {trim_bit2*vddd}
-vtrim3 trim3_drive 0 {trim_bit3*vddd}
-vtrim4 trim4_drive 0 {trim_bit4*vddd}
-vtrim5 trim5_drive 0 {trim_bit5*vddd}
+vtrim0 trim0_drive 0 pwl(0 0 100n {trim_bit0*vddd})
+vtrim1 trim1_drive 0 pwl(0 0 100n {trim_bit1*vddd})
+vtrim2 trim2_drive 0 pwl(0 0 100n {trim_bit2*vddd})
+vtrim3 trim3_drive 0 pwl(0 0 100n {trim_bit3*vddd})
+vtrim4 trim4_drive 0 pwl(0 0 100n {trim_bit4*vddd})
+vtrim5 trim5_drive 0 pwl(0 0 100n {trim_bit5*vddd})
 rtrim0 trim0_drive trim0 1k
 rtrim1 trim1_drive trim1 1k
 rtrim2 trim2_drive trim2 1k
@@ -53,11 +55,11 @@ xctrl clk rst_n cmp trk top irst rmp dn up valid over under
 
 .control
 save i(vdda_src) v(vdda)
-tran 1n 6455n
+tran 1n 10255n 0 5n
 
 * average vdda power over the frame after reset release
 let supply_power = -v(vdda) * i(vdda_src)
-meas tran power_w avg supply_power from=202.5n to=6452.5n
+meas tran power_w avg supply_power from=4002.5n to=10252.5n
 let power_mw = power_w * 1e3
 echo "power_mw = $&power_mw"
 .endc

@@ -23,6 +23,7 @@ xmc_p outn ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 xmc_n outp ib vssa vssa sg13_hv_nmos w=4u l=2u ng=1
 
 * gain stage, 60 uA a side, sink mirrored from the other preamplifier side
+* (gm/ID about 3, 24 um2 PMOS and 48 um2 NMOS for matching)
 xmg_p gain outp vdda vdda sg13_hv_pmos w=12u l=2u ng=3
 xmg_r mirror outn vdda vdda sg13_hv_pmos w=12u l=2u ng=3
 xmg_d mirror mirror vssa vssa sg13_hv_nmos w=12u l=4u ng=3

@@ -14,3 +14,9 @@ signoff: all
 check: test signoff
 
 .PHONY: check
+
+# One conversion of 1.70 V at typical
+convert: all
+	signoff sim signoff/lysramp.toml conv1 --corner tt
+
+.PHONY: convert
