@@ -9,7 +9,8 @@ vlow low 0 0
 vcm_src vcm_in 0 dc 1.5 ac 1
 vstart_src vstart_in 0 2.4875
 
-* top plates rest 0.1 V below vcm, so the comparators settle to a decided state
+* Top plates rest 0.1 V below vcm through 1 GOhm, so the comparators settle to a decided
+* state. 1 TOhm lost to the reset switch leakage at 125 C and left them at their trip point.
 vrest rest 0 1.4
 
 * Loop gain by series injection at the non-inverting input: the loop closes inside the
@@ -26,7 +27,7 @@ xcore_a sum_a ramp_a vcm_a vstart_a irst_a irstb_a ib_int_a vdda 0 ramp_core
 iref_a vdda iref_a dc 2.5u
 xsource_a iref_a sum_a low high low high vcm_a vdda 0 ramp_source
 xsampler_a vcm_a ramp_a top_a low high low high low high vcm_a vdda 0 sampler
-rbleed_a top_a rest 1e12
+rbleed_a top_a rest 1e9
 xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
 
 * integrating at 0.9, 1.5 and 2.5 V out, ramp into Cs and the comparator input. The output
@@ -43,7 +44,7 @@ xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
 iref vdda iref dc 2.5u
 xsource iref sum low high low high vcm vdda 0 ramp_source
 xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
-rbleed top rest 1e12
+rbleed top rest 1e9
 xcomp top vcm out ib_comp vdda 0 comparator
 .ends integrating
 xint_low vcm_in vstart_in rest high low vdda sum_low ramp_low integrating
