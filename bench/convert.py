@@ -154,9 +154,21 @@ def trim_ends():
     print(f"slow_end_pct = {100.0 * (1.0 - slow / measure.TARGET_SLOPE_MV_US):.3f}")
 
 
+def overrange():
+    """Top of the range (DR4): 2.40 V against the line through 1.05 V and 2.35 V, and 2.48 V reads over."""
+    trim_code = search_trim()
+    codes = {level: convert(level, trim_code) for level in (1.05, 2.35, 2.40)}
+    line = codes[1.05] + (codes[2.35] - codes[1.05]) * (2.40 - 1.05) / (2.35 - 1.05)
+    print(f"dev_2v40_lsb = {abs(codes[2.40] - line):.3f}")
+    body = set_param(set_param(deck_text("bench/conversion.sp"), "trim_code", trim_code), "vin_level", 2.48)
+    figures = simulate("convert_2v48", body, CONVERSION_FIGURES)
+    print(f"count_2v48 = {figures['count']:.0f}")
+    print(f"over_2v48 = {figures['over']:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conv1", "conv5", "conv3", "offset", "trim_ends"])
+    parser.add_argument("mode", choices=["conv1", "conv5", "conv3", "offset", "trim_ends", "overrange"])
     mode = parser.parse_args().mode
     print(f"convert: {mode} at {environment('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
     if mode == "conv1":
@@ -171,6 +183,8 @@ def main():
         print(f"dev_1v70_signed_lsb = {deviation:.3f}")
         print(f"gain_error_pct = {abs(gain):.3f}")
         print(f"gain_error_signed_pct = {gain:.3f}")
+    elif mode == "overrange":
+        overrange()
     elif mode == "offset":
         offset()
     else:

@@ -20,3 +20,10 @@ convert: all
 	signoff sim signoff/lysramp.toml conv1 --corner tt
 
 .PHONY: convert
+
+# Top of the range at the hot corners, outside CI because each run takes four conversions
+overrange: all
+	signoff sim signoff/lysramp.toml overrange --corner slow_hot --out build/signoff/overrange_slow_hot
+	signoff sim signoff/lysramp.toml overrange --corner fast_cold --at vdd=3.0 --at temp=125 --out build/signoff/overrange_ff_hot
+
+.PHONY: overrange
