@@ -155,11 +155,21 @@ def trim_ends():
 
 
 def overrange():
-    """Top of the range (DR4): 2.40 V against the line through 1.05 V and 2.35 V, and 2.48 V reads over."""
+    """Top of the range (DR4): 2.40 V against the line through 1.05 V and 2.35 V, and 2.48 V reads over.
+
+    2.40 V is code 1024, one past the last code, so the levels are compared by their unclipped
+    count, (count - 128) / 2, rather than by the clipped code.
+    """
     trim_code = search_trim()
-    codes = {level: convert(level, trim_code) for level in (1.05, 2.35, 2.40)}
-    line = codes[1.05] + (codes[2.35] - codes[1.05]) * (2.40 - 1.05) / (2.35 - 1.05)
-    print(f"dev_2v40_lsb = {abs(codes[2.40] - line):.3f}")
+    values = {}
+    for level in (1.05, 2.35, 2.40):
+        convert(level, trim_code)
+        tag = f"{level:.2f}".replace(".", "v")
+        with open(os.path.join(environment("SIGNOFF_DIR"), f"convert_{tag}", "run.log")) as handle:
+            count = measure.read_figures(handle.read(), ["count"])["count"]
+        values[level] = (count - measure.COUNT_OFFSET) / 2
+    line = values[1.05] + (values[2.35] - values[1.05]) * (2.40 - 1.05) / (2.35 - 1.05)
+    print(f"dev_2v40_lsb = {abs(values[2.40] - line):.3f}")
     body = set_param(set_param(deck_text("bench/conversion.sp"), "trim_code", trim_code), "vin_level", 2.48)
     figures = simulate("convert_2v48", body, CONVERSION_FIGURES)
     print(f"count_2v48 = {figures['count']:.0f}")

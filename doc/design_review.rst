@@ -50,7 +50,9 @@ the test or run that covers it.
      - irst falls at cycle 60, the window runs from cycle 100 to 1252, and a synchronised cmp
        that is high at the window's first sample marks the conversion over.
      - controller test that holds cmp high across the window's opening and expects over and no
-       count; conversions at 2.40 V and 2.48 V at slow_hot are listed as not yet run.
+       count; the overrange bench (``make overrange``) at slow_hot and at ff, 3.0 V, 125 C, where
+       the 2.40 V code must lie within 1 LSB of the line through 1.05 V and 2.35 V and 2.48 V
+       must read over.
    * - DR5
      - The code is floor(x + phase), so a change of either crossing delay with the input level
        moves the pulse centre against the clock and the 1.70 V deviation reaches 1.5 LSB.
@@ -71,5 +73,7 @@ the test or run that covers it.
        than at slow_cold while its pull-downs are not, so a shifter sized at 3.0 V can stick or
        switch late.
      - medium
-     - level_up is sized at ss, -40 C, vdda 3.6 V and vddd 1.08 V.
-     - level_up rows at every corner and at slow_cold with vdda 3.6 V.
+     - level_up is sized at ss, -40 C, vdda 3.6 V and vddd 1.08 V, where its pull-downs still win
+       against the cross-coupled PMOS and both outputs switch within 1.6 ns.
+     - rows level_up_rise, level_up_fall and level_up_swing at every corner, each at vdda 3.0 V,
+       3.3 V and 3.6 V with the corner's vddd; the planted fault level_up_wide_pullup.
