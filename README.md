@@ -27,7 +27,36 @@ lysramp is a 10-bit single-slope ADC IP for the housekeeping path of a sensor-co
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from `signoff sim signoff/lysramp.toml BENCH` on 2026-12-23, on the schematic netlists with estimated wire loads (no block is drawn yet), at the corners that each row names. The worst corner is given. `make check` runs the same benches through `signoff run`, whose report in `build/signoff/lysramp/` is the one that counts.
+
+| Row | Limit | Figure | Worst corner | Bench | Status |
+|---|---|---|---|---|---|
+| conv_typical | at most 37 LSB | 2.43 LSB | tt | conv5 | met |
+| conv_corners | at most 37 LSB | 9.57 LSB | slow_cold | conv3 | met |
+| dev_1v70 | at most 1.0 LSB | 0.5 LSB | fast_cold | conv3 | met on the schematic; the extracted ramp_core is pending |
+| gain_error | at most 2.5% | 0.96% | slow_cold | conv3 | met on the schematic; the extracted ramp_core is pending |
+| offset | within +/-15 mV (mean and 3 sigma of 30 samples) | -14.29 mV | fast_cold | offset | met |
+| int_pm | at least 55 deg | 72.7 deg | slow_hot | int_loop | met on the schematic; the extracted ramp_core is pending |
+| vtoi_pm | at least 55 deg | 94.4 deg | slow_hot | vtoi_loop | met |
+| startup | at most 10 us | 7.93 us | slow_cold | startup | met |
+| power | at most 3.6 mW | 1.64 mW | tt | power | met |
+| comp_noise (stretch, estimated from .noise) | at most 0.4 mV rms | 0.041 mV | slow_hot | comp_noise | met |
+| inl, dnl, sndr, sndr_stretch | 1.0 LSB, 0.5 LSB, 55 dB, 57 dB | none | | model | unmet: the real-number model is not built |
+| model_agree | at most 1 LSB | none | | conv3 | unmet: the real-number model is not built |
+| logic_reset | 0 unknown outputs | 0 | | logic_reset | met |
+| logic_bench, flow_routed, flow_setup, flow_hold | 0, 0, 0 ns, 0 ns | none | | | unmet: not built |
+
+The trim codes that conv3 chose at 27 C and 3.3 V are 27 (tt), 3 (slow_cold and slow_hot) and 59 (fast_cold). The project adds its own rows: the trim code lies within 2 to 61 (trim_range), codes 0 and 63 bracket the nominal slope by at least 2% with the corner's passives (trim_span_fast 2.90% at slow_cold, trim_span_slow 2.33% at fast_cold), and every level shifter switches within 3 ns at vdda 3.0 V, 3.3 V and 3.6 V with the corner's vddd (worst 1.85 ns at slow_hot).
+
+| Corner | 1.05 V | 1.70 V | 2.35 V | Trim code |
+|---|---|---|---|---|
+| ideal | 36.57 | 512.00 | 987.43 | |
+| tt | 35 | 510 | 985 | 27 |
+| slow_cold | 27 | 507 | 987 | 3 |
+| slow_hot | 38 | 513 | 988 | 3 |
+| fast_cold | 39 | 511 | 984 | 59 |
+
+Open items are listed in `signoff/pending`.
 
 ## Using it
 
