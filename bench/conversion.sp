@@ -3,55 +3,8 @@ lysramp one conversion
 .param vin_level = 1.70
 .param trim_code = 26
 
-* Supplies and levels rise from zero in 100 ns. The operating point with the controller's
-* bridges and the shifter latches powered does not converge, so the run starts unpowered
-* and the clock starts at 4 us, once the ramp mirrors have settled (time constant 0.5 us).
-vdda_src vdda 0 pwl(0 0 100n {vdd})
-vddd_src vddd 0 pwl(0 0 100n {vddd})
-
-* bench levels through their source impedance
-vin_src vin_drive 0 pwl(0 0 100n {vin_level})
-rin vin_drive vin 1k
-vcm_src vcm_drive 0 pwl(0 0 100n 1.5)
-rcm vcm_drive vcm 50
-vstart_src vstart_drive 0 pwl(0 0 100n 2.4875)
-rstart vstart_drive vstart 50
-vref_src vref_drive 0 pwl(0 0 100n 1.2)
-rref vref_drive vref 50
-ibias_src vdda ibias pwl(0 0 100n 10u)
-
-* clock and reset at vddd
-vclk clk 0 pulse(0 {vddd} 3997.5n 100p 100p 2.4n 5n)
-vrst rst_n 0 pwl(0 0 4000n 0 4000.1n {vddd})
-
-* static trim bits
-.param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
-.param trim_bit1 = {floor(trim_code/2) - 2*floor(trim_code/4)}
-.param trim_bit2 = {floor(trim_code/4) - 2*floor(trim_code/8)}
-.param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
-.param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
-.param trim_bit5 = {floor(trim_code/32) - 2*floor(trim_code/64)}
-vtrim0 trim0_drive 0 pwl(0 0 100n {trim_bit0*vddd})
-vtrim1 trim1_drive 0 pwl(0 0 100n {trim_bit1*vddd})
-vtrim2 trim2_drive 0 pwl(0 0 100n {trim_bit2*vddd})
-vtrim3 trim3_drive 0 pwl(0 0 100n {trim_bit3*vddd})
-vtrim4 trim4_drive 0 pwl(0 0 100n {trim_bit4*vddd})
-vtrim5 trim5_drive 0 pwl(0 0 100n {trim_bit5*vddd})
-rtrim0 trim0_drive trim0 1k
-rtrim1 trim1_drive trim1 1k
-rtrim2 trim2_drive trim2 1k
-rtrim3 trim3_drive trim3 1k
-rtrim4 trim4_drive trim4 1k
-rtrim5 trim5_drive trim5 1k
-
-* converter and controller
-.include $ROOT/cells/lysramp.spice
-.include $ROOT/bench/ctrl.inc
-xadc vdda 0 vddd vin vcm vstart vref ibias trk top irst rmp dn up
-+ trim0 trim1 trim2 trim3 trim4 trim5 cmp lysramp
-xctrl clk rst_n cmp trk top irst rmp dn up valid over under
-+ code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ctrl
+* converter, controller and frame stimulus
+.include $ROOT/bench/frame.inc
 
 .control
 save v(valid) v(over) v(under) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
