@@ -27,7 +27,7 @@ lysramp is a 10-bit single-slope ADC IP for the housekeeping path of a sensor-co
 
 ## Results
 
-Every figure below comes from `signoff sim signoff/lysramp.toml BENCH` on 2026-12-23, on the schematic netlists with estimated wire loads (no block is drawn yet), at the corners that each row names. The worst corner is given. `make check` runs the same benches through `signoff run`, whose report in `build/signoff/lysramp/` is the one that counts.
+Every figure below comes from `signoff run signoff/lysramp.toml` in `.ci/run` on a clean clone (2026-12-23), on the schematic netlists with estimated wire loads, because no block is drawn yet. The worst corner of each row is given. The trim-end, overrange and corner-crossing figures come from `signoff sim` runs of the same day, named in the design notes.
 
 | Row | Limit | Figure | Worst corner | Bench | Status |
 |---|---|---|---|---|---|

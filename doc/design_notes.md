@@ -31,3 +31,17 @@ Each entry is a failure met while the converter was built, with its cause and th
 - A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset until 4 us with the clock stopped, so the first frame starts settled, and the warm-up costs few time steps.
 - The operating point of the whole converter with the controller's bridges did not converge at 1.05 V ("Too many analog/event-driven solution alternations"). The conversion deck now starts unpowered and raises every supply and level in 100 ns.
 - Poly resistors were checked once for noise in .noise: an rppd segment of vtoi (21.7 kOhm) against its rhigh segment (9.23 kOhm) gave 10.36 nV/rtHz at their junction at 27 C, which matches the thermal noise of both in parallel (10.35 nV/rtHz). Neither model is silent.
+
+## Top of the range
+
+`make overrange` runs four one-conversion runs at slow_hot and at ff, 3.0 V, 125 C (vddd 1.32 V), outside CI. On the schematics (2026-12-23) the unclipped value (count - 128) / 2 of 2.40 V lay 0.04 LSB from the line through 1.05 V and 2.35 V at both corners, and 2.48 V read over with a count of 2288. An earlier version of the bench compared the clipped code 1023 of 2.40 V, which is one past the last code, with the line and read 1.5 LSB. The bench now compares counts.
+
+## Corner crossings
+
+Each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) were run once outside CI on the schematics (2026-12-23) at ff, 3.0 V, 125 C (`signoff sim ... --corner fast_cold --at vdd=3.0 --at temp=125`) and with the passives set against the transistors (ss with bcs, ff with wcs, both at 27 C, from a scratch configuration that adds those two corners). Every block worked and every row that these benches carry was met. The worst figures there were an integrator phase margin of 69.6 deg and a V-to-I margin of 87.4 deg (ff, 3.0 V, 125 C), a start-up of 7.89 us (ss with bcs) and a level shifter delay of 1.68 ns (ss with bcs, 3.0 V). The ramp slope at code 26 spans 453.7 mV/us (ff with wcs) to 685.6 mV/us (ss with bcs), which codes 3 and 59 trim.
+
+The comparator's rise and fall crossing delays differ by 3.7 ns at ff, 3.0 V, 125 C and by 4.7 ns at ff with wcs passives, against the 2 ns target. Each crossing delay stays within 0.03 ns between the 1.05 V and 2.35 V histories there, so the deviation at 1.70 V is not affected, and the difference enters the offset through the comparator's share. It is listed as open.
+
+## CI time
+
+`.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores) took 1776 s for `make check`, 119 CPU-minutes in all. conv5 took 816 s, each conv3 corner 794 s to 884 s, and one offset sample 21 s to 41 s (31 s on average) with eight runs sharing the cores; a lone offset sample takes about 20 s. On a 2-core machine the same work takes about an hour.
