@@ -22,9 +22,11 @@ the test or run that covers it.
        the 1.05 V code.
      - high
      - R spans 0.80 to 1.28 of 120 kOhm in 64 steps of 0.76%, with the rhigh segment compensating
-       the rppd temperature coefficient.
+       the rppd temperature coefficient. Measured on the circuit, that span left 1.6% of margin at
+       the wcs end, so it was widened to 0.79 to 1.28 in steps of 0.78%.
      - conv3 prints the trim code at every corner (row trim_range, codes 2 to 61); gain_error and
-       conv_corners at every corner; ramp bench at codes 0 and 63 with bcs and wcs passives.
+       conv_corners at every corner; rows trim_span_fast and trim_span_slow, the ramp at codes 0
+       and 63 at every corner's passives.
    * - DR2
      - The integrator follows its current about 11 ns late. Reading the ramp's offset from the
        fitted fall line against vstart counts that lag as 6 to 7.5 mV of offset, although it
