@@ -2,6 +2,8 @@
 
 Each entry is a failure met while the converter was built, with its cause and the fix that went in.
 
+The schematic instances leave as, ad, ps and pd at zero, and the kit's sg13_hv_nmos and sg13_hv_pmos subcircuits then compute the junction areas and perimeters from w and ng, so every device carries its junctions. An extracted netlist gives them explicitly.
+
 ## Controller and co-simulation
 
 - vlnggen named the library `.so`. It takes the library name from the first argument that ends in `.v`, and the sources end in `.sv`. The build writes a `.v` stub that includes both sources, and the make rule checks that the library exists, because vlnggen exits with 0 even when it fails.
@@ -44,4 +46,4 @@ The comparator's rise and fall crossing delays differ by 3.7 ns at ff, 3.0 V, 12
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores) took 1776 s for `make check`, 119 CPU-minutes in all. conv5 took 816 s, each conv3 corner 794 s to 884 s, and one offset sample 21 s to 41 s (31 s on average) with eight runs sharing the cores; a lone offset sample takes about 20 s. On a 2-core machine the same work takes about an hour.
+`.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores, the last run before hand-in) took 1283 s for `make check`, 88 CPU-minutes in all. conv5 took 665 s, each conv3 corner 478 s to 571 s, and one offset sample 15 s to 32 s (19 s on average). An earlier run of the same benches, sharing the machine with other simulations, took 1776 s and 119 CPU-minutes. On a 2-core machine the work takes about 45 to 60 minutes, because conv5 runs its five conversions one after another.
