@@ -6,7 +6,7 @@
 xm1_n mid in vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xm1_p mid in vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1
 
-* output inverter
+* output inverter, minimum size for one controller input
 xm2_n out mid vssa vssa sg13_hv_nmos w=1u l=0.45u ng=1
 xm2_p out mid vddd vddd sg13_hv_pmos w=2.5u l=0.4u ng=1
 

@@ -6,7 +6,7 @@
 xmt_n vin trk bottom vssa sg13_hv_nmos w=16u l=0.45u ng=4
 xmt_p vin trkb bottom vdda sg13_hv_pmos w=32u l=0.4u ng=8
 
-* ramp gate
+* ramp gate, smaller than the input gate because the integrator output drives it
 xmr_n ramp rmp bottom vssa sg13_hv_nmos w=10u l=0.45u ng=4
 xmr_p ramp rmpb bottom vdda sg13_hv_pmos w=20u l=0.4u ng=8
 

@@ -51,7 +51,8 @@ xr_trim2 seg2 seg1 vssa rppd w=1u l=14.44u
 xr_trim1 seg1 seg0 vssa rppd w=1u l=7.15u
 xr_trim0 seg0 vssa vssa rppd w=1u l=3.51u
 
-* trim switches short a segment while its bit is low
+* Trim switches short a segment while its bit is low. 40u gives about 37 Ohm on,
+* 4% of the smallest segment, and that share is folded into each segment.
 xmn_trim5 seg5 trim5b seg4 vssa sg13_hv_nmos w=40u l=0.45u ng=8
 xmn_trim4 seg4 trim4b seg3 vssa sg13_hv_nmos w=40u l=0.45u ng=8
 xmn_trim3 seg3 trim3b seg2 vssa sg13_hv_nmos w=40u l=0.45u ng=8
@@ -59,7 +60,7 @@ xmn_trim2 seg2 trim2b seg1 vssa sg13_hv_nmos w=40u l=0.45u ng=8
 xmn_trim1 seg1 trim1b seg0 vssa sg13_hv_nmos w=40u l=0.45u ng=8
 xmn_trim0 seg0 trim0b vssa vssa sg13_hv_nmos w=40u l=0.45u ng=8
 
-* cascode bias, 2.5 uA
+* cascode bias, 2.5 uA, long PMOS diode to sit one saturation voltage above the mirror
 xmn_cbias pcas ib vssa vssa sg13_hv_nmos w=2u l=2u ng=1
 xmp_cbias pcas pcas vdda vdda sg13_hv_pmos w=2u l=7u ng=1
 

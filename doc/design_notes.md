@@ -31,6 +31,9 @@ The schematic instances leave as, ad, ps and pd at zero, and the kit's sg13_hv_n
 ## Whole converter
 
 - A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset until 4 us with the clock stopped, so the first frame starts settled, and the warm-up costs few time steps.
+- The first whole conversion ended without valid. ngspice does not expand $ROOT in an included file, so the controller library path in the included bridge file stayed literal. The conversion bench inlines the project's own includes with the root put in.
+- The offset bench stopped on an unknown level_down, which its cell list lacked. The list now holds every leaf cell that its decks use.
+- The ramp bench could not fit its slopes at the slow corners or at the end trim codes, because the 1.10 V crossing never came when the vertex stayed near 1.18 V. The slopes are now least-squares fits over fixed 2 us windows of each edge, which stay clear of the rails at every code.
 - The operating point of the whole converter with the controller's bridges did not converge at 1.05 V ("Too many analog/event-driven solution alternations"). The conversion deck now starts unpowered and raises every supply and level in 100 ns.
 - Poly resistors were checked once for noise in .noise: an rppd segment of vtoi (21.7 kOhm) against its rhigh segment (9.23 kOhm) gave 10.36 nV/rtHz at their junction at 27 C, which matches the thermal noise of both in parallel (10.35 nV/rtHz). Neither model is silent.
 
