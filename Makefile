@@ -3,9 +3,9 @@
 PYTHON ?= python3
 export PYTHON
 
-.PHONY: all tables rtl test signoff clean
+.PHONY: all tables rtl layout test signoff clean
 
-all: tables rtl
+all: tables rtl layout
 
 include $(wildcard mk/*.mk)
 

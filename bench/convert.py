@@ -13,6 +13,7 @@ import measure  # noqa: E402
 ROOT = os.getcwd()
 CONV5_LEVELS = [1.05, 1.40, 1.70, 2.00, 2.35]
 CONV3_LEVELS = [1.05, 1.70, 2.35]
+FRAME_LEVELS = (2.35, 1.05)
 OFFSET_TRIM_CODE = 26
 RAMP_FIGURES = ["start_v", "fall_slope_mv_us", "rise_slope_mv_us", "t_fall_170_ns", "t_rise_170_ns", "fall_time_ns"]
 CONVERSION_FIGURES = ["count", "code", "valid", "over", "under"]
@@ -176,9 +177,32 @@ def overrange():
     print(f"over_2v48 = {figures['over']:.0f}")
 
 
+def frames():
+    """Two frames without reset in both orders; each second code against a lone conversion."""
+    trim_code = search_trim()
+    lone = {level: convert(level, trim_code) for level in FRAME_LEVELS}
+    names = [f"{frame}_{figure}" for frame in ("first", "second") for figure in CONVERSION_FIGURES]
+    worst = 0.0
+    for first, second in (FRAME_LEVELS, FRAME_LEVELS[::-1]):
+        body = set_param(deck_text("bench/frames.sp"), "trim_code", trim_code)
+        body = set_param(set_param(body, "vin_first", first), "vin_second", second)
+        tag = f"{first:.2f}_{second:.2f}".replace(".", "v")
+        figures = simulate(f"frames_{tag}", body, names)
+        for frame in ("first", "second"):
+            if figures[f"{frame}_valid"] != 1:
+                sys.exit(f"convert: the {frame} frame of {tag} ended without valid")
+        difference = figures["second_code"] - lone[second]
+        worst = max(worst, abs(difference))
+        print(f"frames_{tag}_first_code = {figures['first_code']:.0f}")
+        print(f"frames_{tag}_second_code = {figures['second_code']:.0f}")
+        print(f"frames_{tag}_second_count = {figures['second_count']:.0f}")
+        print(f"frames_{tag}_difference_lsb = {difference:.0f}")
+    print(f"frames_max_difference_lsb = {worst:.0f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("mode", choices=["conv1", "conv5", "conv3", "offset", "trim_ends", "overrange"])
+    parser.add_argument("mode", choices=["conv1", "conv5", "conv3", "offset", "trim_ends", "overrange", "frames"])
     mode = parser.parse_args().mode
     print(f"convert: {mode} at {environment('SIGNOFF_CORNER')}, seed {os.environ.get('SIGNOFF_SEED') or 'none'}", flush=True)
     if mode == "conv1":
@@ -195,6 +219,8 @@ def main():
         print(f"gain_error_signed_pct = {gain:.3f}")
     elif mode == "overrange":
         overrange()
+    elif mode == "frames":
+        frames()
     elif mode == "offset":
         offset()
     else:

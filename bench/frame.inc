@@ -2,12 +2,13 @@
 
 * Supplies and levels rise from zero in 100 ns. The operating point with the controller's
 * bridges and the shifter latches powered does not converge, so the run starts unpowered
-* and the clock starts at 4 us, once the ramp mirrors have settled (time constant 0.5 us).
+* and the clock starts at 7 us, once the ramp mirrors have settled: with the 100 ns supply edge
+* the sink current is within 0.02% of its final value 6.4 us after the start at tt.
 vdda_src vdda 0 pwl(0 0 100n {vdd})
 vddd_src vddd 0 pwl(0 0 100n {vddd})
 
 * bench levels through their source impedance
-vin_src vin_drive 0 pwl(0 0 100n {vin_level})
+* The deck that includes this file drives vin_drive.
 rin vin_drive vin 1k
 vcm_src vcm_drive 0 pwl(0 0 100n 1.5)
 rcm vcm_drive vcm 50
@@ -18,8 +19,8 @@ rref vref_drive vref 50
 ibias_src vdda ibias pwl(0 0 100n 10u)
 
 * clock and reset at vddd
-vclk clk 0 pulse(0 {vddd} 3997.5n 100p 100p 2.4n 5n)
-vrst rst_n 0 pwl(0 0 4000n 0 4000.1n {vddd})
+vclk clk 0 pulse(0 {vddd} 6997.5n 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 7000n 0 7000.1n {vddd})
 
 * static trim bits
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}

@@ -1,10 +1,11 @@
 lysramp power-up of the ramp current
 
 .param trim_code = 26
+.param supply_rise = 10u
 
-* supplies ramp from zero in 10 us
-vdda_src vdda 0 pwl(0 0 10u {vdd})
-vddd_src vddd 0 pwl(0 0 10u {vddd})
+* supplies ramp from zero
+vdda_src vdda 0 pwl(0 0 {supply_rise} {vdd})
+vddd_src vddd 0 pwl(0 0 {supply_rise} {vddd})
 
 * bench levels through their source impedance
 vcm_src vcm_drive 0 1.5
@@ -15,9 +16,12 @@ vref_src vref_drive 0 1.2
 rref vref_drive vref 50
 ibias_src vdda ibias 10u
 
-* phases held in sampling, trim bits static, all through level shifters
-virst irst_drive 0 pwl(0 0 10u {vddd})
+* Hold the integrator in reset with the source steered into it, so that the sink
+* runs into vcm through a probe. The sink passes the most mirrors and settles last.
+virst irst_drive 0 pwl(0 0 {supply_rise} {vddd})
 rirst irst_drive irst_in 1k
+vhigh high_drive 0 pwl(0 0 {supply_rise} {vddd})
+rhigh high_drive high_in 1k
 vlow low_drive 0 0
 rlow low_drive low_in 1k
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
@@ -26,12 +30,12 @@ rlow low_drive low_in 1k
 .param trim_bit3 = {floor(trim_code/8) - 2*floor(trim_code/16)}
 .param trim_bit4 = {floor(trim_code/16) - 2*floor(trim_code/32)}
 .param trim_bit5 = {floor(trim_code/32) - 2*floor(trim_code/64)}
-vtrim0 trim0_drive 0 pwl(0 0 10u {trim_bit0*vddd})
-vtrim1 trim1_drive 0 pwl(0 0 10u {trim_bit1*vddd})
-vtrim2 trim2_drive 0 pwl(0 0 10u {trim_bit2*vddd})
-vtrim3 trim3_drive 0 pwl(0 0 10u {trim_bit3*vddd})
-vtrim4 trim4_drive 0 pwl(0 0 10u {trim_bit4*vddd})
-vtrim5 trim5_drive 0 pwl(0 0 10u {trim_bit5*vddd})
+vtrim0 trim0_drive 0 pwl(0 0 {supply_rise} {trim_bit0*vddd})
+vtrim1 trim1_drive 0 pwl(0 0 {supply_rise} {trim_bit1*vddd})
+vtrim2 trim2_drive 0 pwl(0 0 {supply_rise} {trim_bit2*vddd})
+vtrim3 trim3_drive 0 pwl(0 0 {supply_rise} {trim_bit3*vddd})
+vtrim4 trim4_drive 0 pwl(0 0 {supply_rise} {trim_bit4*vddd})
+vtrim5 trim5_drive 0 pwl(0 0 {supply_rise} {trim_bit5*vddd})
 rtrim0 trim0_drive trim0_in 1k
 rtrim1 trim1_drive trim1_in 1k
 rtrim2 trim2_drive trim2_in 1k
@@ -39,7 +43,7 @@ rtrim3 trim3_drive trim3_in 1k
 rtrim4 trim4_drive trim4_in 1k
 rtrim5 trim5_drive trim5_in 1k
 xup_irst irst_in irst irstb vdda vddd 0 level_up
-xup_dn low_in dn dnb vdda vddd 0 level_up
+xup_dn high_in dn dnb vdda vddd 0 level_up
 xup_up low_in up upb vdda vddd 0 level_up
 xup_trim0 trim0_in trim0 trim0b vdda vddd 0 level_up
 xup_trim1 trim1_in trim1 trim1b vdda vddd 0 level_up
@@ -48,27 +52,51 @@ xup_trim3 trim3_in trim3 trim3b vdda vddd 0 level_up
 xup_trim4 trim4_in trim4 trim4b vdda vddd 0 level_up
 xup_trim5 trim5_in trim5 trim5b vdda vddd 0 level_up
 
-* ramp generator, with the vtoi output current probed
+* ramp generator, with the vtoi output and the sink currents probed
 xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
 xvtoi vref trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b
 + ib_vtoi iref vdda 0 vtoi
 vprobe iref iref_source 0
-xsource iref_source sum dn dnb up upb vcm vdda 0 ramp_source
+vsink vcm vcm_idle 0
+xsource iref_source sum dn dnb up upb vcm_idle vdda 0 ramp_source
 xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
 
 * comparator bias leg as the bias block's real load
 xcomparator vcm vcm comparator_out ib_comp vdda 0 comparator
 
 .control
-save i(vprobe)
-tran 10n 40u
+save i(vprobe) i(vsink) v(vdda)
 
-* settling from the start of the supply ramp to the last time the current is 1% off
-let final = i(vprobe)[length(i(vprobe)) - 1]
-let outside = abs(i(vprobe) / final - 1) gt 0.01
-let settle_us = vecmax(outside * time) * 1e6
-let iref_ua = final * 1e6
-echo "settle_us = $&settle_us"
+* Time the settling from vdda reaching 90% of its final value to the last time either
+* current is 1% off, for a 10 us and a 1 us supply edge. A current that settles before
+* vdda reaches 90% counts as zero.
+tran 10n 40u
+let last = length(time) - 1
+let outside = (abs(i(vprobe) / i(vprobe)[last] - 1) gt 0.01) + (abs(i(vsink) / i(vsink)[last] - 1) gt 0.01)
+let ready_level = 0.9 * v(vdda)[last]
+meas tran ready_slow when v(vdda)=$&ready_level rise=1
+let settle_slow_us = (vecmax((outside gt 0) * time) - ready_slow) * 1e6
+let settle_slow_us = settle_slow_us * (settle_slow_us gt 0) + 0
+let iref_ua = i(vprobe)[last] * 1e6
+let sink_ua = i(vsink)[last] * 1e6
+echo "settle_slow_us = $&settle_slow_us"
 echo "iref_ua = $&iref_ua"
+echo "sink_ua = $&sink_ua"
+
+* fast supply edge
+alterparam supply_rise = 1u
+reset
+tran 10n 40u
+let last = length(time) - 1
+let outside = (abs(i(vprobe) / i(vprobe)[last] - 1) gt 0.01) + (abs(i(vsink) / i(vsink)[last] - 1) gt 0.01)
+let ready_level = 0.9 * v(vdda)[last]
+meas tran ready_fast when v(vdda)=$&ready_level rise=1
+let settle_fast_us = (vecmax((outside gt 0) * time) - ready_fast) * 1e6
+let settle_fast_us = settle_fast_us * (settle_fast_us gt 0) + 0
+echo "settle_fast_us = $&settle_fast_us"
+
+* worst of both edges
+let settle_us = max(tran1.settle_slow_us, settle_fast_us)
+echo "settle_us = $&settle_us"
 .endc
 .end

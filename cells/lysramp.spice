@@ -31,8 +31,9 @@ xvtoi vref trim0_h trim0b_h trim1_h trim1b_h trim2_h trim2b_h trim3_h trim3b_h t
 xsource iref sum dn_h dnb_h up_h upb_h vcm vdda vssa ramp_source
 xcore sum ramp vcm vstart irst_h irstb_h ib_int vdda vssa ramp_core
 
-* Estimated wire loads between blocks. The top plate and the summing node are kept short
-* beside their blocks; the phase lines run across the macro to the switches.
+* Estimated wire loads between blocks. The top plate is kept short beside the comparator,
+* and the phase lines run across the macro to the switches. The summing node's wiring lies
+* in the drawn ramp_core, whose extraction carries it.
 cw_trk trk_h vssa 30f
 cw_trkb trkb_h vssa 30f
 cw_top top_h vssa 30f
@@ -59,7 +60,6 @@ cw_trim5 trim5_h vssa 20f
 cw_trim5b trim5b_h vssa 20f
 cw_ramp ramp vssa 60f
 cw_topp topp vssa 10f
-cw_sum sum vssa 15f
 cw_iref iref vssa 20f
 cw_cmp_h cmp_h vssa 20f
 cw_ib_comp ib_comp vssa 20f

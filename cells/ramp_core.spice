@@ -27,6 +27,13 @@ xrz miller ramp vssa rppd w=1u l=7.5u
 * unity feedback while irst is high
 xmn_reset ramp irst sum vssa sg13_hv_nmos w=20u l=0.45u ng=4
 xmp_reset ramp irstb sum vdda sg13_hv_pmos w=40u l=0.4u ng=8
+* Dummies on sum at 3/8 of the switch, gated by the opposite phase, take back most of the
+* channel charge that the switch leaves on sum as it opens. Without them the NMOS share grew
+* with vdda, and the start level on the extracted core sat 4.5 mV high at 3.6 V and 0.1 mV
+* high at 3.0 V. Half-size dummies, as drawn with their wiring, gave -2.6 to -1.7 mV; at 3/8
+* the start level sits 0.3 to 2.2 mV low at the four corners.
+xmn_reset_dummy sum irstb sum vssa sg13_hv_nmos w=7.5u l=0.45u ng=2
+xmp_reset_dummy sum irst sum vdda sg13_hv_pmos w=15u l=0.4u ng=3
 
 * output plate to vstart while irst is high
 xmn_start plate irst vstart vssa sg13_hv_nmos w=5u l=0.45u ng=1

@@ -10,38 +10,55 @@ xmn_pcas pcas iref vssa vssa sg13_hv_nmos w=8u l=8u ng=2
 * PMOS cascode bias
 xmp_pcas pcas pcas vdda vdda sg13_hv_pmos w=1u l=7u ng=1
 
-* PMOS reference leg, gm/ID 3.4, W 13u L 24u: 312 um2
-xmp_ref_a ref_a gate vdda vdda sg13_hv_pmos w=13u l=12u ng=2
-xmp_ref_b ref_b gate ref_a vdda sg13_hv_pmos w=13u l=12u ng=2
-xmp_ref_cas gate pcas ref_b vdda sg13_hv_pmos w=6u l=1u ng=1
+* The up and down slope difference is the mismatch of src against copy and of sink against
+* diode. At gm/ID 3.4 and 312 um2 its sigma reached 0.41% at ff, -40 C. The pairs now run at
+* gm/ID 2.7 (3.3 at ff, -40 C) on 468 um2 (PMOS) and 462 um2 (NMOS). Three stacked 12u PMOS
+* keep the source 1.42 V below vdda at ss, -40 C, which leaves the stack and its cascode in
+* saturation above a 1.5 V summing node at 3.0 V. More area slowed the power-up: at 2.5 times
+* the area the sink took 12.9 us to settle within 0.02%.
+* reference leg, one 4.33u/12u device against the source's 13u/36u: a ninth of its area, so
+* its small gate keeps the power-up short (the sink within 0.02% 6.4 us after a 100 ns supply
+* edge; a leg of the source's fingers at half the current took 12.9 us, since the node then
+* slews at 1.25 uA). Its mismatch moves both currents alike, a gain error that the trim takes.
+* Against the first cut it moves the slope at code 3 by 0.2% more between ss at 27 C and
+* slow_cold, which the gain row carries. W is 0.5% under a third, which leaves trim codes 0
+* and 63 2.7% either side of the nominal slope at the far corners.
+xmp_ref ref_a gate vdda vdda sg13_hv_pmos w=4.33u l=12u ng=1
+xmp_ref_cas gate pcas ref_a vdda sg13_hv_pmos w=6u l=1u ng=1
 
 * source, 2.5 uA
 xmp_src_a src_a gate vdda vdda sg13_hv_pmos w=13u l=12u ng=2
 xmp_src_b src_b gate src_a vdda sg13_hv_pmos w=13u l=12u ng=2
-xmp_src_cas src pcas src_b vdda sg13_hv_pmos w=6u l=1u ng=1
+xmp_src_c src_c gate src_b vdda sg13_hv_pmos w=13u l=12u ng=2
+xmp_src_cas src pcas src_c vdda sg13_hv_pmos w=6u l=1u ng=1
 
 * copy for the sink
 xmp_copy_a copy_a gate vdda vdda sg13_hv_pmos w=13u l=12u ng=2
 xmp_copy_b copy_b gate copy_a vdda sg13_hv_pmos w=13u l=12u ng=2
-xmp_copy_cas ndiode pcas copy_b vdda sg13_hv_pmos w=6u l=1u ng=1
+xmp_copy_c copy_c gate copy_b vdda sg13_hv_pmos w=13u l=12u ng=2
+xmp_copy_cas ndiode pcas copy_c vdda sg13_hv_pmos w=6u l=1u ng=1
 
 * NMOS cascode bias
 xmp_ncas ncas gate vdda vdda sg13_hv_pmos w=7u l=11u ng=1
 xmn_ncas ncas ncas vssa vssa sg13_hv_nmos w=1u l=20u ng=1
 
-* NMOS diode leg, gm/ID 3.6, W 7u L 44u: 308 um2
+* NMOS diode leg at gm/ID 3.0 (3.6 at ff, -40 C), W 7u L 66u: 462 um2 in six stacked 11u devices
 xmn_diode_a diode_a ndiode vssa vssa sg13_hv_nmos w=7u l=11u ng=1
 xmn_diode_b diode_b ndiode diode_a vssa sg13_hv_nmos w=7u l=11u ng=1
 xmn_diode_c diode_c ndiode diode_b vssa sg13_hv_nmos w=7u l=11u ng=1
 xmn_diode_d diode_d ndiode diode_c vssa sg13_hv_nmos w=7u l=11u ng=1
-xmn_diode_cas ndiode ncas diode_d vssa sg13_hv_nmos w=2u l=1u ng=1
+xmn_diode_e diode_e ndiode diode_d vssa sg13_hv_nmos w=7u l=11u ng=1
+xmn_diode_f diode_f ndiode diode_e vssa sg13_hv_nmos w=7u l=11u ng=1
+xmn_diode_cas ndiode ncas diode_f vssa sg13_hv_nmos w=2u l=1u ng=1
 
 * sink, 2.5 uA
 xmn_sink_a sink_a ndiode vssa vssa sg13_hv_nmos w=7u l=11u ng=1
 xmn_sink_b sink_b ndiode sink_a vssa sg13_hv_nmos w=7u l=11u ng=1
 xmn_sink_c sink_c ndiode sink_b vssa sg13_hv_nmos w=7u l=11u ng=1
 xmn_sink_d sink_d ndiode sink_c vssa sg13_hv_nmos w=7u l=11u ng=1
-xmn_sink_cas sink ncas sink_d vssa sg13_hv_nmos w=2u l=1u ng=1
+xmn_sink_e sink_e ndiode sink_d vssa sg13_hv_nmos w=7u l=11u ng=1
+xmn_sink_f sink_f ndiode sink_e vssa sg13_hv_nmos w=7u l=11u ng=1
+xmn_sink_cas sink ncas sink_f vssa sg13_hv_nmos w=2u l=1u ng=1
 
 * steering, source into sum while dn is high
 xmp_dn src dnb sum vdda sg13_hv_pmos w=1u l=0.4u ng=1

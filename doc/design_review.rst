@@ -79,3 +79,58 @@ the test or run that covers it.
        against the cross-coupled PMOS and both outputs switch within 1.6 ns.
      - rows level_up_rise, level_up_fall and level_up_swing at every corner, each at vdda 3.0 V,
        3.3 V and 3.6 V with the corner's vddd; the planted fault level_up_wide_pullup.
+
+Review of the first cut
+-----------------------
+
+The first whole converter, on its schematics, was reviewed once it converted at every locked
+corner, by reading its offset figures share by share, its benches' stimuli and the runs that had
+been made outside CI. Each finding keeps the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - The offset row read -14.29 mV at fast_cold against +/-15 mV, from a mean of -3.62 mV and a
+       sigma of 3.56 mV over 30 samples. The ramp's share had a sigma of 1.6 to 3.2 mV by corner,
+       an up and down slope difference of 0.28% to 0.41%, because the sink carries two mirror
+       errors. On the extracted core the start level then rose with vdda, to 4.5 mV high at
+       fast_cold, which moved the mean further.
+     - high
+     - ramp_source's mirror pairs run at gm/ID 2.7 to 3.0 on 1.5 times the area, with a small
+       reference leg so that the power-up stays short; the reset switch in ramp_core has dummies
+       at 3/8 of its width on sum. The ramp's sigma is now 0.95 to 1.94 mV and the worst row
+       +7.49 mV (slow_hot), inside the 11.3 mV budget.
+     - offset row on the extracted ramp_core at every corner; each share's mean and sigma before
+       and after, and the three attempts, in the design notes.
+   * - RV2
+     - The conversion deck converts one frame after a long reset, so the integrator's restart
+       from vstart was never shown from one frame to the next. A residue of a 2.35 V frame would
+       move the next frame's code unseen.
+     - medium
+     - none in the circuit; FRAMES_FIX
+     - ``make frames`` (bench frames, outside CI): two frames without reset, 2.35 V then 1.05 V
+       and the reverse, at tt and slow_cold, each second code against a lone conversion of its
+       level within 1 LSB. FRAMES_RESULT
+   * - RV3
+     - startup.settle_us counted from the start of a 10 us supply ramp, so a slow start after the
+       supply had arrived was hidden inside the ramp, and a fast edge was never tried.
+     - medium
+     - The startup bench measures from vdda reaching 90% of its final value, for 1 us and 10 us
+       supply edges, and prints the worst. The sink is held into vcm, so the current measured is
+       the one that passes the most mirrors.
+     - startup row at every corner with both edges: 3.08 us (fast_cold) to 4.96 us (slow_hot)
+       against 10 us.
+   * - RV4
+     - The crossings (ff at 3.0 V and 125 C, ss with bcs, ff with wcs) ran once from a scratch
+       configuration, so they could not be rerun the same way after a change.
+     - low
+     - ``make crossings`` reruns each block's short benches from ``bench/crossings.toml``, which
+       includes the sign-off configuration and adds the three corners, outside signoff/.
+     - ``make crossings`` after the changes of RV1. CROSS_RESULT

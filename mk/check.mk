@@ -27,3 +27,16 @@ overrange: all
 	signoff sim signoff/lysramp.toml overrange --corner fast_cold --at vdd=3.0 --at temp=125 --out build/signoff/overrange_ff_hot
 
 .PHONY: overrange
+
+# Back-to-back frames without reset at tt and slow_cold, outside CI because each run takes six conversions
+frames: all
+	signoff sim signoff/lysramp.toml frames --corner tt,slow_cold -j 2 --out build/signoff/frames
+
+.PHONY: frames
+
+# Each block's short benches at the corner crossings, outside CI
+CROSSING_BENCHES := level_up comparator sampler int_loop vtoi_loop startup ramp comp_noise
+crossings: all
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --corner fast_hot_low,slow_bcs,fast_wcs -j 3 --out build/signoff/crossings
+
+.PHONY: crossings

@@ -79,8 +79,9 @@ def gain_error_pct(code_1v05, code_2v35):
 def ramp_share_mv(t_fall_ns, t_rise_ns, fall_time_ns, slope_mv_ns, vin=1.70, vstart=VSTART_V):
     """Offset at vin from the ramp, in mV, from its crossings of vin and its fall time.
 
-    A delay common to both crossings cancels. A lower vertex, a faster fall than rise or a
-    high start level widen the pulse, so they read positive, as the code does.
+    A delay common to both crossings cancels. A lower vertex or a faster fall than rise widens
+    the pulse, so it reads positive, as the code does; a high start level narrows it and reads
+    negative.
     """
     if slope_mv_ns <= 0 or fall_time_ns <= 0 or t_rise_ns <= t_fall_ns:
         raise MeasureError("ramp crossings, fall time and slope must describe a falling then rising ramp")

@@ -40,6 +40,15 @@ def test_ramp_share_lower_vertex_reads_positive_1mv():
     assert measure.ramp_share_mv(t_fall, t_rise - shift, 2880.0, slope) == pytest.approx(-1.0, abs=1e-6)
 
 
+def test_ramp_share_start_level_reads_against_its_sign():
+    print("ramp share: start level 1 mV high, then 1 mV low")
+    slope = 0.5469
+    t_fall, t_rise = triangle(slope, slope, start=measure.VSTART_V + 1e-3)
+    assert measure.ramp_share_mv(t_fall, t_rise, 2880.0, slope) == pytest.approx(-1.0, abs=1e-6)
+    t_fall, t_rise = triangle(slope, slope, start=measure.VSTART_V - 1e-3)
+    assert measure.ramp_share_mv(t_fall, t_rise, 2880.0, slope) == pytest.approx(1.0, abs=1e-6)
+
+
 def test_ramp_share_slope_difference_has_both_signs_on_787mv_scale():
     print("ramp share: fall faster than rise, then rise faster than fall")
     slope = 0.5469

@@ -60,7 +60,7 @@ Open items are listed in `signoff/pending`.
 
 ## Using it
 
-You need the tools of the machine it was built on: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Verilator, Icarus Verilog, Python 3 with pytest, and `signoff`, the sign-off command that judges the benches against the specification. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
+You need the tools of the machine it was built on: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Verilator, Icarus Verilog, Magic, Netgen, KLayout, Python 3 with pytest, gdstk and KLayout's Python module, and `signoff`, the sign-off command that judges the benches, the layout and the extracted netlist against the specification. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
 Convert 1.70 V at the typical corner, with the trim search first. The run prints the trim code, the code and the count:
 
@@ -70,7 +70,15 @@ Run the tests and the whole sign-off:
 
     make check
 
-`make tables` builds the gm/ID and delay tables in `build/tables/` from which the devices are sized, and `make rtl` builds the controller's d_cosim library.
+`make tables` builds the gm/ID and delay tables in `build/tables/` from which the devices are sized, and `make rtl` builds the controller's d_cosim library. `make layout` draws ramp_core into `build/gds/ramp_core.gds`, `make layout_plot` redraws its picture in `doc/`, and `make rules` measures LU.b and the wide-line spacing rules on it.
+
+Three longer runs stay outside CI, and their results are recorded in `doc/design_notes.md`:
+
+| Target | Runs |
+|---|---|
+| `make overrange` | the top of the range (2.40 V and 2.48 V) at slow_hot and at ff, 3.0 V, 125 C |
+| `make frames` | two frames without reset, 2.35 V then 1.05 V and the reverse, at tt and slow_cold |
+| `make crossings` | each block's short benches at ff, 3.0 V, 125 C and with the passives set against the transistors, from `bench/crossings.toml` |
 
 ## Ports
 
@@ -97,4 +105,5 @@ The count is N = 128 + 2 x code. The controller sets under below code 0 and over
 | scripts/ | gm/ID tables and the conversion measures |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | tests/ | pytest tests, test cases, RTL testbenches and planted faults |
-| doc/ | design review and design notes |
+| layout/ | ramp_core's layout script, its plot script and the script that measures LU.b and the wide-line spacing rules |
+| doc/ | design review, design notes and the picture of ramp_core's layout |

@@ -28,9 +28,48 @@ The schematic instances leave as, ad, ps and pd at zero, and the kit's sg13_hv_n
 - The PMOS mirror stack in ramp_source sat near triode (0.39 V to 0.47 V across it at gm/ID 3.4). The cascode bias diodes were weakened (pcas 1u, ncas L 20u).
 - The trim span of 0.80 to 1.28 in 0.76% steps left only 1.6% between the code-0 slope and the nominal slope with wcs passives at 27 C, and 2.1% at the other end with bcs, against the 2% that the trim-end rows ask. The span is now 0.79 to 1.28 in 0.78% steps, and the fixed resistor sits 1.1% above the nominal line to absorb the ramp sources' systematic gain and centre the codes at tt. The half-step residual rises from 0.38% to 0.39% of gain.
 
+## Offset margin
+
+The offset row is the mean plus or minus three sigma of 30 seeded samples, each the sum of the comparator, sampler and ramp shares at 1.70 V. Each share's mean and sigma in mV, from `signoff sim signoff/lysramp.toml offset --corner C -j 2` (30 samples a corner, 2026-12-24, summed from each sample's printed shares):
+
+| Corner | Comparator | Sampler | Ramp | Sum | Row |
+|---|---|---|---|---|---|
+| First cut, schematic ramp_core: tt | -0.71 / 1.59 | -0.15 / 0.01 | -0.04 / 2.33 | -0.90 / 2.78 | -9.25 |
+| slow_cold | -0.07 / 1.57 | -0.04 / 0.01 | +0.57 / 2.17 | +0.46 / 2.66 | +8.43 |
+| slow_hot | +0.04 / 1.63 | -0.03 / 0.01 | +1.29 / 1.63 | +1.30 / 2.27 | +8.11 |
+| fast_cold | -1.32 / 1.58 | -0.39 / 0.02 | -1.90 / 3.21 | -3.62 / 3.56 | -14.29 |
+| Now, extracted ramp_core: tt | -0.71 / 1.59 | -0.15 / 0.01 | +1.75 / 1.38 | +0.90 / 1.76 | +6.19 |
+| slow_cold | -0.07 / 1.57 | -0.04 / 0.01 | +1.60 / 1.30 | +1.49 / 1.71 | +6.63 |
+| slow_hot | +0.04 / 1.63 | -0.03 / 0.01 | +2.58 / 0.95 | +2.59 / 1.63 | +7.49 |
+| fast_cold | -1.32 / 1.58 | -0.39 / 0.02 | +0.57 / 1.94 | -1.14 / 2.10 | -7.44 |
+
+The worst corner is now slow_hot at +7.49 mV, inside the offset budget of 11.3 mV at every corner. The comparator and sampler shares are unchanged, because their decks and seeds are. Three attempts led there:
+
+1. Mirror area and gm/ID. The ramp's sigma is the up and down slope difference, the mismatch of src against copy and of sink against diode in ramp_source. At 2.5 times the area (768 and 704 um2) and gm/ID 2.6 to 2.8 the ramp's sigma fell to 0.73 to 1.45 mV, but the fast_cold row read -12.61 mV, because on the extracted core the ramp's mean was -4.31 mV. The cause was the start level: when the reset switch opens, its NMOS half leaves a charge on sum that grows with vdda, so the start level sat 4.5 mV high at 3.6 V (fast_cold), 1.7 mV at 3.3 V and 0.1 mV at 3.0 V. The larger gates also slowed the power-up: the sink came within 0.02% of its final current only 12.9 us after a 100 ns supply edge (4.5 us before), and the startup row read 7.96 us at tt.
+2. Dummies on the reset switch. Half-size dummies on sum, gated by the opposite phase, made the start level nearly independent of vdda (-2.6 to -1.7 mV as drawn). The rows were +7.51 (tt), +7.55 (slow_cold), +8.50 (slow_hot) and +6.71 mV (fast_cold).
+3. Smaller mirrors, a small reference leg and 3/8-size dummies, which is the design now. The pairs run at gm/ID 2.7 (PMOS, 468 um2) and 3.0 (NMOS, 462 um2), 1.5 times the first cut's area. The reference leg, whose mismatch is a gain error that the trim takes, is one 4.33u/12u device against the source's 13u/36u, a ninth of its area, so the gate node carries little more capacitance than in the first cut. Its W sits 0.5% under a third, which leaves trim codes 0 and 63 2.66% and 2.67% either side of the nominal slope at slow_cold and fast_cold (trim_span_fast 2.20% with W at a third). Against the first cut, this leg moves the ramp slope at code 3 by 0.2% more between ss at 27 C, 3.3 V and slow_cold (-1.17% against -0.96%, `signoff sim ... ramp` with code 3, 2026-12-24), which the gain row carries. A reference leg of the source's own fingers in the same stack of three, at half the current, kept the first cut's drift (-0.97%), but the gate node then slewed at 1.25 uA and the sink took 12.9 us to settle within 0.02%, so it was not kept. The sink settles within 0.02% 6.4 us after a 100 ns supply edge, and the frame decks now release reset at 7 us instead of 4 us. The startup row, from vdda at 90% for 1 us and 10 us supply edges, reads 3.08 us (fast_cold) to 4.96 us (slow_hot) in `signoff sim signoff/lysramp.toml startup` (2026-12-24). With 3/8-size dummies the start level sits 0.3 to 2.2 mV low; the ramp's mean of +0.57 to +2.58 mV is mostly that.
+
+## Layout of ramp_core
+
+ramp_core is drawn by `layout/ramp_core.py` (`make layout`). The transistors and the nulling resistor come from the kit's Magic generators in one batch run, and the MIM capacitors, ties, wires and labels are drawn in gdstk. The block is 143.65 um by 92.95 um (13352 um2). Cf's 16 units sit in a 6 by 6 array at 15.6 um pitch inside a ring of 20 dummy units whose plates are tied to vssa. The input pair is common-centroid on one diffusion (A B B A), and the PMOS mirror is interdigitated the same way.
+
+- The first device cell of each Magic batch run came out empty ("Box tool must be present"). Each cell now sets a box before `gencell`.
+- Magic's cap_cmim generator clamps the side at 30 um, so the 35.5 um Miller capacitor came out too small. Every MIM capacitor is drawn in gdstk instead (MIM, a Metal5 plate 0.6 um larger, TopMetal1 0.2 um inside and Vmim cuts at 1.26 um pitch).
+- Magic's `gencell` takes w as the width of one finger, not of the whole device, so the script passes the finger width (for example w 4 nf 18 for the 72 um output NMOS).
+- The first LVS split the mirror net. A Metal2 track ended short of the last drain strip, so its via landed on nothing. Tracks now span all of their vias.
+- DRC found via end-cap errors (M2.c1, M3.c1, V2.c1 to V4.c1) where wires ended at via centres. Wires now run 0.15 um past their end points.
+- DRC found Cnt.c at the tie ends, where the last contact sat 0.02 um from the Activ edge. The contact count now leaves at least 0.12 um.
+- Magic's own vias over short gates broke the Metal2 area rule (M2.d). The generators run without vias, and the script places its own over wider metal.
+
+- The start level on the extracted core sat 1.0 to 2.6 mV higher than on the schematic, growing with vdda, and 4.5 mV high at fast_cold in all, which moved the offset row's mean (see Offset margin). The reset switch now has dummies at 3/8 of its width in a column of their own, with their gates and sum brought over in Metal4. Half-size dummies, drawn, gave a start level 1.3 to 2.6 mV lower than the same dummies added as schematic devices to the extracted netlist; that difference was not traced further, and the drawn size was cut to 3/8 on the measured figures.
+
+`signoff run signoff/ramp_core.toml` (2026-12-24) extracts 283.38 fF of wiring capacitance (ramp_core.wiring_fF), of which 27.8 fF lies between sum and plate in parallel with Cf and 29.9 fF from sum to vssa. Cf is 16 units of 285.6 fF, and the ramp bench's slope at fast_cold fell by 0.65% against the schematic core, which the trim takes. The integrator's phase margin on the extracted core with its real load is 72.76 deg at its worst corner (core_pm), against 55.
+
+The rule script `layout/rule_check.py` measures LU.b and the wide-line spacing rules itself. On two pairs of Metal2 lines (11 um wide at 0.5 um, and 0.5 um wide at 0.23 um) the kit's KLayout deck reported nothing, because its wide-line checks compare the metal with a wide-only copy of itself, and the overlap hides any gap where both lines are wide. The script measures across each wide edge, so it reports both. The script reads a substrate tie as contacted p+ Activ outside NWell, which is stricter than the rule document.
+
 ## Whole converter
 
-- A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset until 4 us with the clock stopped, so the first frame starts settled, and the warm-up costs few time steps.
+- A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset with the clock stopped until the mirrors have settled (4 us then, 7 us since the mirrors grew; see Offset margin), and the warm-up costs few time steps.
 - The first whole conversion ended without valid. ngspice does not expand $ROOT in an included file, so the controller library path in the included bridge file stayed literal. The conversion bench inlines the project's own includes with the root put in.
 - The offset bench stopped on an unknown level_down, which its cell list lacked. The list now holds every leaf cell that its decks use.
 - The ramp bench could not fit its slopes at the slow corners or at the end trim codes, because the 1.10 V crossing never came when the vertex stayed near 1.18 V. The slopes are now least-squares fits over fixed 2 us windows of each edge, which stay clear of the rails at every code.
@@ -43,9 +82,9 @@ The schematic instances leave as, ad, ps and pd at zero, and the kit's sg13_hv_n
 
 ## Corner crossings
 
-Each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) were run once outside CI on the schematics (2026-12-23) at ff, 3.0 V, 125 C (`signoff sim ... --corner fast_cold --at vdd=3.0 --at temp=125`) and with the passives set against the transistors (ss with bcs, ff with wcs, both at 27 C, from a scratch configuration that adds those two corners). Every block worked and every row that these benches carry was met. The worst figures there were an integrator phase margin of 69.6 deg and a V-to-I margin of 87.4 deg (ff, 3.0 V, 125 C), a start-up of 7.89 us (ss with bcs) and a level shifter delay of 1.68 ns (ss with bcs, 3.0 V). The ramp slope at code 26 spans 453.7 mV/us (ff with wcs) to 685.6 mV/us (ss with bcs), which codes 3 and 59 trim.
+`make crossings` (2026-12-24, after the offset changes, on the schematics with the extracted ramp_core) runs each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) from `bench/crossings.toml`, which includes the sign-off configuration and adds three corners: ff at 3.0 V and 125 C (fast_hot_low, vddd 1.08 V), ss with bcs passives and ff with wcs passives (slow_bcs and fast_wcs, both at 3.3 V and 27 C). Every block worked and every row that these benches carry was met. The worst figures were an integrator phase margin of 69.96 deg, a V-to-I margin of 87.42 deg and a start-up of 4.28 us (all fast_hot_low), a level shifter delay of 1.43 ns (slow_bcs, 3.0 V) and comparator noise of 0.068 mV (fast_hot_low, estimated from .noise). The ramp slope at code 26 spans 451.5 mV/us (fast_wcs) to 683.6 mV/us (slow_bcs), and the start level lies 1.3 to 3.3 mV low. A first run of the same benches on 2026-12-23, from a scratch configuration before the offset changes, gave 69.6 deg, 87.4 deg and 7.89 us for the first three.
 
-The comparator's rise and fall crossing delays differ by 3.7 ns at ff, 3.0 V, 125 C and by 4.7 ns at ff with wcs passives, against the 2 ns target. Each crossing delay stays within 0.03 ns between the 1.05 V and 2.35 V histories there, so the deviation at 1.70 V is not affected, and the difference enters the offset through the comparator's share. It is listed as open.
+The comparator's rise and fall crossing delays differ by 3.69 ns at fast_hot_low, 2.74 ns at fast_wcs and 0.42 ns at slow_bcs, against the 2 ns target. Each crossing delay stays within 0.03 ns between the 1.05 V and 2.35 V histories there, so the deviation at 1.70 V is not affected, and the difference enters the offset through the comparator's share. It is listed as open.
 
 ## CI time
 
