@@ -7,14 +7,16 @@ lysramp power-up of the ramp current
 vdda_src vdda 0 pwl(0 0 {supply_rise} {vdd})
 vddd_src vddd 0 pwl(0 0 {supply_rise} {vddd})
 
-* bench levels through their source impedance
-vcm_src vcm_drive 0 1.5
+* Bench levels through their source impedance, rising with the supplies as references
+* made from them do. Held at their final values from the start, vcm sat 1.5 V above a supply
+* still near zero, and the 1 us edge stopped at fast_cold with too small a time step at vcm.
+vcm_src vcm_drive 0 pwl(0 0 {supply_rise} 1.5)
 rcm vcm_drive vcm 50
-vstart_src vstart_drive 0 2.4875
+vstart_src vstart_drive 0 pwl(0 0 {supply_rise} 2.4875)
 rstart vstart_drive vstart 50
-vref_src vref_drive 0 1.2
+vref_src vref_drive 0 pwl(0 0 {supply_rise} 1.2)
 rref vref_drive vref 50
-ibias_src vdda ibias 10u
+ibias_src vdda ibias pwl(0 0 {supply_rise} 10u)
 
 * Hold the integrator in reset with the source steered into it, so that the sink
 * runs into vcm through a probe. The sink passes the most mirrors and settles last.

@@ -114,18 +114,19 @@ been made outside CI. Each finding keeps the test or run that covers it.
        from vstart was never shown from one frame to the next. A residue of a 2.35 V frame would
        move the next frame's code unseen.
      - medium
-     - none in the circuit; FRAMES_FIX
+     - none in the circuit, since the runs show no residue.
      - ``make frames`` (bench frames, outside CI): two frames without reset, 2.35 V then 1.05 V
        and the reverse, at tt and slow_cold, each second code against a lone conversion of its
-       level within 1 LSB. FRAMES_RESULT
+       level within 1 LSB. Every second code equalled the lone one (difference 0 LSB) at
+       both corners.
    * - RV3
      - startup.settle_us counted from the start of a 10 us supply ramp, so a slow start after the
        supply had arrived was hidden inside the ramp, and a fast edge was never tried.
      - medium
      - The startup bench measures from vdda reaching 90% of its final value, for 1 us and 10 us
        supply edges, and prints the worst. The sink is held into vcm, so the current measured is
-       the one that passes the most mirrors.
-     - startup row at every corner with both edges: 3.08 us (fast_cold) to 4.96 us (slow_hot)
+       the one that passes the most mirrors, and the bench levels rise with the supplies.
+     - startup row at every corner with both edges: 3.50 us (fast_cold) to 5.22 us (slow_hot)
        against 10 us.
    * - RV4
      - The crossings (ff at 3.0 V and 125 C, ss with bcs, ff with wcs) ran once from a scratch
@@ -133,4 +134,6 @@ been made outside CI. Each finding keeps the test or run that covers it.
      - low
      - ``make crossings`` reruns each block's short benches from ``bench/crossings.toml``, which
        includes the sign-off configuration and adds the three corners, outside signoff/.
-     - ``make crossings`` after the changes of RV1. CROSS_RESULT
+     - ``make crossings`` after the changes of RV1: every block worked and every row of these
+       benches was met; the comparator's crossing delays differ by up to 3.69 ns, which stays
+       open against its 2 ns target.

@@ -27,34 +27,39 @@ lysramp is a 10-bit single-slope ADC IP for the housekeeping path of a sensor-co
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lysramp.toml` in `.ci/run` on a clean clone (2026-12-23), on the schematic netlists with estimated wire loads, because no block is drawn yet. The worst corner of each row is given. The trim-end, overrange and corner-crossing figures come from `signoff sim` runs of the same day, named in the design notes.
+Every figure below comes from `.ci/run` on a clean clone (2026-12-24), which runs `signoff run signoff/lysramp.toml` and `signoff run signoff/ramp_core.toml`. The blocks are simulated from their schematics with estimated wire loads, except ramp_core, which is drawn (`make layout`) and simulated from its extracted layout wherever a bench holds it; the Netlist column says which. The worst corner of each row is given. The overrange, frames and corner-crossing figures come from the make targets below, named with their dates in the design notes.
 
-| Row | Limit | Figure | Worst corner | Bench | Status |
-|---|---|---|---|---|---|
-| conv_typical | at most 37 LSB | 2.43 LSB | tt | conv5 | met |
-| conv_corners | at most 37 LSB | 9.57 LSB | slow_cold | conv3 | met |
-| dev_1v70 | at most 1.0 LSB | 0.5 LSB | fast_cold | conv3 | met on the schematic; the extracted ramp_core is pending |
-| gain_error | at most 2.5% | 0.96% | slow_cold | conv3 | met on the schematic; the extracted ramp_core is pending |
-| offset | within +/-15 mV (mean and 3 sigma of 30 samples) | -14.29 mV | fast_cold | offset | met |
-| int_pm | at least 55 deg | 72.7 deg | slow_hot | int_loop | met on the schematic; the extracted ramp_core is pending |
-| vtoi_pm | at least 55 deg | 94.4 deg | slow_hot | vtoi_loop | met |
-| startup | at most 10 us | 7.93 us | slow_cold | startup | met |
-| power | at most 3.6 mW | 1.64 mW | tt | power | met |
-| comp_noise (stretch, estimated from .noise) | at most 0.4 mV rms | 0.041 mV | slow_hot | comp_noise | met |
-| inl, dnl, sndr, sndr_stretch | 1.0 LSB, 0.5 LSB, 55 dB, 57 dB | none | | model | unmet: the real-number model is not built |
-| model_agree | at most 1 LSB | none | | conv3 | unmet: the real-number model is not built |
-| logic_reset | 0 unknown outputs | 0 | | logic_reset | met |
-| logic_bench, flow_routed, flow_setup, flow_hold | 0, 0, 0 ns, 0 ns | none | | | unmet: not built |
+| Row | Limit | Figure | Worst corner | Bench | Netlist | Status |
+|---|---|---|---|---|---|---|
+| conv_typical | at most 37 LSB | 2.57 LSB | tt | conv5 | schematics, extracted ramp_core | met |
+| conv_corners | at most 37 LSB | 13.57 LSB | slow_cold | conv3 | schematics, extracted ramp_core | met |
+| dev_1v70 | at most 1.0 LSB | 0.5 LSB | tt | conv3 | schematics, extracted ramp_core | met |
+| gain_error | at most 2.5% | 1.38% | slow_cold | conv3 | schematics, extracted ramp_core | met |
+| offset | within +/-15 mV (mean and 3 sigma of 30 samples) | +7.49 mV | slow_hot | offset | schematics, extracted ramp_core | met |
+| int_pm | at least 55 deg | 72.9 deg | slow_hot | int_loop | schematics, extracted ramp_core | met |
+| vtoi_pm | at least 55 deg | 94.4 deg | slow_hot | vtoi_loop | schematics | met |
+| startup | at most 10 us | 5.22 us | slow_hot | startup | schematics, extracted ramp_core | met |
+| power | at most 3.6 mW | 1.65 mW | tt | power | schematics, extracted ramp_core | met |
+| comp_noise (stretch, estimated from .noise) | at most 0.4 mV rms | 0.041 mV | slow_hot | comp_noise | schematic | met |
+| inl, dnl, sndr, sndr_stretch | 1.0 LSB, 0.5 LSB, 55 dB, 57 dB | none | | model | | unmet: the real-number model is not built |
+| model_agree | at most 1 LSB | none | | conv3 | | unmet: the real-number model is not built |
+| logic_reset | 0 unknown outputs | 0 | | logic_reset | RTL | met |
+| logic_bench, flow_routed, flow_setup, flow_hold | 0, 0, 0 ns, 0 ns | none | | | | unmet: not built |
+| ramp_core DRC and LVS (ramp_core.toml) | zero errors, match | 0, match | | | drawn ramp_core | met |
+| core_pm (ramp_core.toml) | at least 55 deg | 72.8 deg | slow_hot | core_loop | extracted ramp_core, Cs and comparator input as kit devices | met |
+| rule_lu_b, rule_m1_wide, rule_mx_wide, rule_mx_very_wide, rule_tm2_wide (ramp_core.toml) | 0 each | 0 each | | rules | drawn ramp_core | met |
 
-The trim codes that conv3 chose at 27 C and 3.3 V are 27 (tt), 3 (slow_cold and slow_hot) and 59 (fast_cold). The project adds its own rows: the trim code lies within 2 to 61 (trim_range), codes 0 and 63 bracket the nominal slope by at least 2% with the corner's passives (trim_span_fast 2.90% at slow_cold, trim_span_slow 2.33% at fast_cold), and every level shifter switches within 3 ns at vdda 3.0 V, 3.3 V and 3.6 V with the corner's vddd (worst 1.85 ns at slow_hot).
+The trim codes that conv3 chose at 27 C and 3.3 V are 27 (tt), 3 (slow_cold and slow_hot) and 59 (fast_cold). The project adds its own rows: the trim code lies within 2 to 61 (trim_range), codes 0 and 63 bracket the nominal slope by at least 2% with the corner's passives (trim_span_fast 2.66% at slow_cold, trim_span_slow 2.67% at fast_cold, both with the extracted ramp_core), and every level shifter switches within 3 ns at vdda 3.0 V, 3.3 V and 3.6 V with the corner's vddd (worst 1.85 ns at slow_hot). ramp_core is 143.65 um by 92.95 um, and its extraction holds 283.4 fF of wiring capacitance.
 
 | Corner | 1.05 V | 1.70 V | 2.35 V | Trim code |
 |---|---|---|---|---|
 | ideal | 36.57 | 512.00 | 987.43 | |
-| tt | 35 | 510 | 985 | 27 |
-| slow_cold | 27 | 507 | 987 | 3 |
-| slow_hot | 38 | 513 | 988 | 3 |
-| fast_cold | 39 | 511 | 984 | 59 |
+| tt | 34 | 510 | 987 | 27 |
+| slow_cold | 23 | 505 | 987 | 3 |
+| slow_hot | 39 | 514 | 988 | 3 |
+| fast_cold | 35 | 511 | 986 | 59 |
+
+![ramp_core layout](doc/ramp_core_layout.png)
 
 Open items are listed in `signoff/pending`.
 

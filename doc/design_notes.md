@@ -47,7 +47,7 @@ The worst corner is now slow_hot at +7.49 mV, inside the offset budget of 11.3 m
 
 1. Mirror area and gm/ID. The ramp's sigma is the up and down slope difference, the mismatch of src against copy and of sink against diode in ramp_source. At 2.5 times the area (768 and 704 um2) and gm/ID 2.6 to 2.8 the ramp's sigma fell to 0.73 to 1.45 mV, but the fast_cold row read -12.61 mV, because on the extracted core the ramp's mean was -4.31 mV. The cause was the start level: when the reset switch opens, its NMOS half leaves a charge on sum that grows with vdda, so the start level sat 4.5 mV high at 3.6 V (fast_cold), 1.7 mV at 3.3 V and 0.1 mV at 3.0 V. The larger gates also slowed the power-up: the sink came within 0.02% of its final current only 12.9 us after a 100 ns supply edge (4.5 us before), and the startup row read 7.96 us at tt.
 2. Dummies on the reset switch. Half-size dummies on sum, gated by the opposite phase, made the start level nearly independent of vdda (-2.6 to -1.7 mV as drawn). The rows were +7.51 (tt), +7.55 (slow_cold), +8.50 (slow_hot) and +6.71 mV (fast_cold).
-3. Smaller mirrors, a small reference leg and 3/8-size dummies, which is the design now. The pairs run at gm/ID 2.7 (PMOS, 468 um2) and 3.0 (NMOS, 462 um2), 1.5 times the first cut's area. The reference leg, whose mismatch is a gain error that the trim takes, is one 4.33u/12u device against the source's 13u/36u, a ninth of its area, so the gate node carries little more capacitance than in the first cut. Its W sits 0.5% under a third, which leaves trim codes 0 and 63 2.66% and 2.67% either side of the nominal slope at slow_cold and fast_cold (trim_span_fast 2.20% with W at a third). Against the first cut, this leg moves the ramp slope at code 3 by 0.2% more between ss at 27 C, 3.3 V and slow_cold (-1.17% against -0.96%, `signoff sim ... ramp` with code 3, 2026-12-24), which the gain row carries. A reference leg of the source's own fingers in the same stack of three, at half the current, kept the first cut's drift (-0.97%), but the gate node then slewed at 1.25 uA and the sink took 12.9 us to settle within 0.02%, so it was not kept. The sink settles within 0.02% 6.4 us after a 100 ns supply edge, and the frame decks now release reset at 7 us instead of 4 us. The startup row, from vdda at 90% for 1 us and 10 us supply edges, reads 3.08 us (fast_cold) to 4.96 us (slow_hot) in `signoff sim signoff/lysramp.toml startup` (2026-12-24). With 3/8-size dummies the start level sits 0.3 to 2.2 mV low; the ramp's mean of +0.57 to +2.58 mV is mostly that.
+3. Smaller mirrors, a small reference leg and 3/8-size dummies, which is the design now. The pairs run at gm/ID 2.7 (PMOS, 468 um2) and 3.0 (NMOS, 462 um2), 1.5 times the first cut's area. The reference leg, whose mismatch is a gain error that the trim takes, is one 4.33u/12u device against the source's 13u/36u, a ninth of its area, so the gate node carries little more capacitance than in the first cut. Its W sits 0.5% under a third, which leaves trim codes 0 and 63 2.66% and 2.67% either side of the nominal slope at slow_cold and fast_cold (trim_span_fast 2.20% with W at a third). Against the first cut, this leg moves the ramp slope at code 3 by 0.2% more between ss at 27 C, 3.3 V and slow_cold (-1.17% against -0.96%, `signoff sim ... ramp` with code 3, 2026-12-24), which the gain row carries. A reference leg of the source's own fingers in the same stack of three, at half the current, kept the first cut's drift (-0.97%), but the gate node then slewed at 1.25 uA and the sink took 12.9 us to settle within 0.02%, so it was not kept. The sink settles within 0.02% 6.4 us after a 100 ns supply edge, and the frame decks now release reset at 7 us instead of 4 us. The startup row, from vdda at 90% for 1 us and 10 us supply edges, reads 3.50 us (fast_cold) to 5.22 us (slow_hot) in `signoff sim signoff/lysramp.toml startup` (2026-12-24). With 3/8-size dummies the start level sits 0.3 to 2.2 mV low; the ramp's mean of +0.57 to +2.58 mV is mostly that.
 
 ## Layout of ramp_core
 
@@ -74,15 +74,22 @@ The rule script `layout/rule_check.py` measures LU.b and the wide-line spacing r
 - The offset bench stopped on an unknown level_down, which its cell list lacked. The list now holds every leaf cell that its decks use.
 - The ramp bench could not fit its slopes at the slow corners or at the end trim codes, because the 1.10 V crossing never came when the vertex stayed near 1.18 V. The slopes are now least-squares fits over fixed 2 us windows of each edge, which stay clear of the rails at every code.
 - The operating point of the whole converter with the controller's bridges did not converge at 1.05 V ("Too many analog/event-driven solution alternations"). The conversion deck now starts unpowered and raises every supply and level in 100 ns.
+- The start-up bench held vcm, vstart, vref and ibias at their final values from t = 0 while the supplies rose. In the clean-clone CI run the 1 us supply edge at fast_cold stopped with too small a time step at vcm, 0.39 us into the run, where an earlier run with a reference leg 0.5% wider had passed. The levels now rise with the supplies, as references made from them do, and every corner runs both edges.
 - Poly resistors were checked once for noise in .noise: an rppd segment of vtoi (21.7 kOhm) against its rhigh segment (9.23 kOhm) gave 10.36 nV/rtHz at their junction at 27 C, which matches the thermal noise of both in parallel (10.35 nV/rtHz). Neither model is silent.
 
 ## Top of the range
 
 `make overrange` runs four one-conversion runs at slow_hot and at ff, 3.0 V, 125 C (vddd 1.32 V), outside CI. On the schematics (2026-12-23) the unclipped value (count - 128) / 2 of 2.40 V lay 0.04 LSB from the line through 1.05 V and 2.35 V at both corners, and 2.48 V read over with a count of 2288. An earlier version of the bench compared the clipped code 1023 of 2.40 V, which is one past the last code, with the line and read 1.5 LSB. The bench now compares counts.
 
+## Frames without reset
+
+`make frames` (2026-12-24, on the schematics with the extracted ramp_core) converts two frames back to back with no reset between them, 2.35 V then 1.05 V and the reverse, at tt and slow_cold, and compares each second code with a lone conversion of its level after the same trim search. Every second code and count equalled the lone one: 34 (count 196) and 987 (count 2102) at tt with trim code 27, 23 (count 175) and 987 (count 2102) at slow_cold with trim code 3, so frames_max_difference_lsb is 0 at both corners. The input steps at 10 us, during the first frame's ramp and long after its sample is held.
+
+- The first version of the frames deck stored the flags with `let valid = ...`, which replaces the node's own vector of that name in the transient plot, so the second frame read the first frame's flag instead of the node. The flags are now valid_bit, over_bit and under_bit.
+
 ## Corner crossings
 
-`make crossings` (2026-12-24, after the offset changes, on the schematics with the extracted ramp_core) runs each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) from `bench/crossings.toml`, which includes the sign-off configuration and adds three corners: ff at 3.0 V and 125 C (fast_hot_low, vddd 1.08 V), ss with bcs passives and ff with wcs passives (slow_bcs and fast_wcs, both at 3.3 V and 27 C). Every block worked and every row that these benches carry was met. The worst figures were an integrator phase margin of 69.96 deg, a V-to-I margin of 87.42 deg and a start-up of 4.28 us (all fast_hot_low), a level shifter delay of 1.43 ns (slow_bcs, 3.0 V) and comparator noise of 0.068 mV (fast_hot_low, estimated from .noise). The ramp slope at code 26 spans 451.5 mV/us (fast_wcs) to 683.6 mV/us (slow_bcs), and the start level lies 1.3 to 3.3 mV low. A first run of the same benches on 2026-12-23, from a scratch configuration before the offset changes, gave 69.6 deg, 87.4 deg and 7.89 us for the first three.
+`make crossings` (2026-12-24, after the offset changes, on the schematics with the extracted ramp_core) runs each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) from `bench/crossings.toml`, which includes the sign-off configuration and adds three corners: ff at 3.0 V and 125 C (fast_hot_low, vddd 1.08 V), ss with bcs passives and ff with wcs passives (slow_bcs and fast_wcs, both at 3.3 V and 27 C). Every block worked and every row that these benches carry was met. The worst figures were an integrator phase margin of 69.96 deg, a V-to-I margin of 87.42 deg and a start-up of 4.57 us (all fast_hot_low; the start-up bench was rerun there alone after its levels were made to rise with the supplies, see Whole converter), a level shifter delay of 1.43 ns (slow_bcs, 3.0 V) and comparator noise of 0.068 mV (fast_hot_low, estimated from .noise). The ramp slope at code 26 spans 451.5 mV/us (fast_wcs) to 683.6 mV/us (slow_bcs), and the start level lies 1.3 to 3.3 mV low. A first run of the same benches on 2026-12-23, from a scratch configuration before the offset changes, gave 69.6 deg, 87.4 deg and 7.89 us for the first three.
 
 The comparator's rise and fall crossing delays differ by 3.69 ns at fast_hot_low, 2.74 ns at fast_wcs and 0.42 ns at slow_bcs, against the 2 ns target. Each crossing delay stays within 0.03 ns between the 1.05 V and 2.35 V histories there, so the deviation at 1.70 V is not affected, and the difference enters the offset through the comparator's share. It is listed as open.
 
