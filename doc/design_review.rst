@@ -83,9 +83,9 @@ the test or run that covers it.
 Review of the first cut
 -----------------------
 
-The first whole converter, on its schematics, was reviewed once it converted at every locked
-corner, by reading its offset figures share by share, its benches' stimuli and the runs that had
-been made outside CI. Each finding keeps the test or run that covers it.
+Once the first whole converter converted at every locked corner on its schematics, its offset
+figures were read share by share, and its benches' stimuli and the runs made outside CI were read
+for what they could not show. Each finding keeps the test or run that covers it.
 
 .. list-table::
    :header-rows: 1

@@ -95,4 +95,4 @@ The comparator's rise and fall crossing delays differ by 3.69 ns at fast_hot_low
 
 ## CI time
 
-`.ci/run` on a clean clone with an empty HOME (2026-12-23, 8 cores, the last run before hand-in) took 1283 s for `make check`, 88 CPU-minutes in all. conv5 took 665 s, each conv3 corner 478 s to 571 s, and one offset sample 15 s to 32 s (19 s on average). An earlier run of the same benches, sharing the machine with other simulations, took 1776 s and 119 CPU-minutes. On a 2-core machine the work takes about 45 to 60 minutes, because conv5 runs its five conversions one after another.
+`.ci/run` on a clean clone with an empty HOME (2026-12-24, 8 cores, alone on the machine) took 1831 s for `make check` and 30.5 minutes in all, with 120 CPU-minutes of user time; both configurations ran, lysramp ending SIGNOFF OPEN and ramp_core SIGNOFF PASS. conv5 took 1070 s, each conv3 corner 635 s to 748 s, and one offset sample 18 s to 31 s (23 s on average), counted from the times of each run folder's files. The extracted ramp_core has 136 instances, one for each transistor finger and each MIM unit, against 38 in the schematic, which made a conversion about 27% slower (5 min 41 s against 4 min 29 s at tt when it was first extracted), and the frame decks' later reset release (7 us) adds about 3 us of quiet warm-up to each. The run before it (same day, with `make frames` sharing two cores) took 35 minutes and 130 CPU-minutes and failed on the start-up bench at fast_cold (see Whole converter). The previous clean-clone run on the schematic ramp_core (2026-12-23) took 1283 s and 88 CPU-minutes. On a 2-core machine the 120 CPU-minutes take about 60 to 75 minutes, within CI's limit of 120.
