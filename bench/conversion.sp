@@ -17,25 +17,12 @@ tran 1n 13320n 0 5n
 
 * read the latched outputs at the end of the frame
 let last = length(v(valid)) - 1
-let count = 0
-let code = 0
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-  let count = count + weight * (v(count$bit)[last] gt 0.5)
-  let weight = 2 * weight
-end
-let weight = 1
-foreach bit 0 1 2 3 4 5 6 7 8 9
-  let code = code + weight * (v(code$bit)[last] gt 0.5)
-  let weight = 2 * weight
-end
-let valid = v(valid)[last] gt 0.5
-let over = v(over)[last] gt 0.5
-let under = v(under)[last] gt 0.5
+set frame = last
+.include $ROOT/bench/frame_outputs.inc
 echo "count = $&count"
 echo "code = $&code"
-echo "valid = $&valid"
-echo "over = $&over"
-echo "under = $&under"
+echo "valid = $&valid_bit"
+echo "over = $&over_bit"
+echo "under = $&under_bit"
 .endc
 .end

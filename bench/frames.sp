@@ -21,21 +21,7 @@ tran 1n 19570n 0 5n
 let first = floor(mean(time lt 13300e-9) * length(time) + 0.5)
 let second = length(time) - 1
 foreach frame first second
-  let count = 0
-  let code = 0
-  let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9 10 11
-    let count = count + weight * (v(count$bit)[$frame] gt 0.5)
-    let weight = 2 * weight
-  end
-  let weight = 1
-  foreach bit 0 1 2 3 4 5 6 7 8 9
-    let code = code + weight * (v(code$bit)[$frame] gt 0.5)
-    let weight = 2 * weight
-  end
-  let valid_bit = v(valid)[$frame] gt 0.5
-  let over_bit = v(over)[$frame] gt 0.5
-  let under_bit = v(under)[$frame] gt 0.5
+.include $ROOT/bench/frame_outputs.inc
   echo "{$frame}_count = $&count"
   echo "{$frame}_code = $&code"
   echo "{$frame}_valid = $&valid_bit"

@@ -70,35 +70,27 @@ xcomparator vcm vcm comparator_out ib_comp vdda 0 comparator
 save i(vprobe) i(vsink) v(vdda)
 
 * Time the settling from vdda reaching 90% of its final value to the last time either
-* current is 1% off, for a 10 us and a 1 us supply edge. A current that settles before
-* vdda reaches 90% counts as zero.
-tran 10n 40u
-let last = length(time) - 1
-let outside = (abs(i(vprobe) / i(vprobe)[last] - 1) gt 0.01) + (abs(i(vsink) / i(vsink)[last] - 1) gt 0.01)
-let ready_level = 0.9 * v(vdda)[last]
-meas tran ready_slow when v(vdda)=$&ready_level rise=1
-let settle_slow_us = (vecmax((outside gt 0) * time) - ready_slow) * 1e6
-let settle_slow_us = settle_slow_us * (settle_slow_us gt 0) + 0
+* current is 1% off, for a 10 us and a 1 us supply edge, and keep the worst. A current
+* that settles before vdda reaches 90% counts as zero.
+set worst = 0
+foreach rise 10u 1u
+  alterparam supply_rise = $rise
+  reset
+  tran 10n 40u
+  let last = length(time) - 1
+  let outside = (abs(i(vprobe) / i(vprobe)[last] - 1) gt 0.01) + (abs(i(vsink) / i(vsink)[last] - 1) gt 0.01)
+  let ready_level = 0.9 * v(vdda)[last]
+  meas tran ready when v(vdda)=$&ready_level rise=1
+  let settle = (vecmax((outside gt 0) * time) - ready) * 1e6
+  let settle = settle * (settle gt 0) + 0
+  echo "settle_{$rise}_us = $&settle"
+  let worst = max($worst, settle)
+  set worst = "$&worst"
+end
 let iref_ua = i(vprobe)[last] * 1e6
 let sink_ua = i(vsink)[last] * 1e6
-echo "settle_slow_us = $&settle_slow_us"
 echo "iref_ua = $&iref_ua"
 echo "sink_ua = $&sink_ua"
-
-* fast supply edge
-alterparam supply_rise = 1u
-reset
-tran 10n 40u
-let last = length(time) - 1
-let outside = (abs(i(vprobe) / i(vprobe)[last] - 1) gt 0.01) + (abs(i(vsink) / i(vsink)[last] - 1) gt 0.01)
-let ready_level = 0.9 * v(vdda)[last]
-meas tran ready_fast when v(vdda)=$&ready_level rise=1
-let settle_fast_us = (vecmax((outside gt 0) * time) - ready_fast) * 1e6
-let settle_fast_us = settle_fast_us * (settle_fast_us gt 0) + 0
-echo "settle_fast_us = $&settle_fast_us"
-
-* worst of both edges
-let settle_us = max(tran1.settle_slow_us, settle_fast_us)
-echo "settle_us = $&settle_us"
+echo "settle_us = $worst"
 .endc
 .end

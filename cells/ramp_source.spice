@@ -12,10 +12,11 @@ xmp_pcas pcas pcas vdda vdda sg13_hv_pmos w=1u l=7u ng=1
 
 * The up and down slope difference is the mismatch of src against copy and of sink against
 * diode. At gm/ID 3.4 and 312 um2 its sigma reached 0.41% at ff, -40 C. The pairs now run at
-* gm/ID 2.7 (3.3 at ff, -40 C) on 468 um2 (PMOS) and 462 um2 (NMOS). Three stacked 12u PMOS
-* keep the source 1.42 V below vdda at ss, -40 C, which leaves the stack and its cascode in
-* saturation above a 1.5 V summing node at 3.0 V. More area slowed the power-up: at 2.5 times
-* the area the sink took 12.9 us to settle within 0.02%.
+* gm/ID 2.7 (3.3 at ff, -40 C) on 468 um2 (PMOS) and 462 um2 (NMOS). The three stacked 12u
+* PMOS take 1.42 V of gate drive at ss, -40 C, 3.0 V; the cascode then leaves 0.61 V across
+* the stack there (0.69 V at tt), about its overdrive, and 0.89 V across itself above the
+* 1.5 V summing node. More area slowed the power-up: at 2.5 times the area the sink took
+* 12.9 us to settle within 0.02%.
 * reference leg, one 4.33u/12u device against the source's 13u/36u: a ninth of its area, so
 * its small gate keeps the power-up short (the sink within 0.02% 6.4 us after a 100 ns supply
 * edge; a leg of the source's fingers at half the current took 12.9 us, since the node then
@@ -38,7 +39,9 @@ xmp_copy_b copy_b gate copy_a vdda sg13_hv_pmos w=13u l=12u ng=2
 xmp_copy_c copy_c gate copy_b vdda sg13_hv_pmos w=13u l=12u ng=2
 xmp_copy_cas ndiode pcas copy_c vdda sg13_hv_pmos w=6u l=1u ng=1
 
-* NMOS cascode bias
+* NMOS cascode bias: 7u/11u on the mirror gate is 1.8 times the source's W/L, so 4.4 uA runs
+* into the weak 1u/20u diode and sets ncas at 1.94 V (ss, -40 C) to 1.97 V (tt). The sink stack
+* keeps 0.85 to 0.99 V across it and leaves 0.5 to 0.65 V across its 2u/1u cascode below sum.
 xmp_ncas ncas gate vdda vdda sg13_hv_pmos w=7u l=11u ng=1
 xmn_ncas ncas ncas vssa vssa sg13_hv_nmos w=1u l=20u ng=1
 
