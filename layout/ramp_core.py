@@ -2,25 +2,13 @@
 # ramp_core layout
 
 import argparse
-import os
-import subprocess
 from pathlib import Path
 
 import gdstk
 
-ROOT = Path(__file__).resolve().parent.parent
-OUT = ROOT / "build" / "gds"
+from draw import (EXTBLOCK, METAL1, METAL5, NWELL, TGO, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA4, OUT,
+                  Block, diffusion)
 
-ACTIV, CONT, METAL1, METAL2, PSD = 1, 6, 8, 10, 14
-VIA1, VIA2, METAL3, NWELL, MIM, TGO = 19, 29, 30, 31, 36, 44
-VIA3, METAL4, VIA4, METAL5, EXTBLOCK = 49, 50, 66, 67, 111
-TOPVIA1, TOPMETAL1, VMIM, TOPVIA2, TOPMETAL2 = 125, 126, 129, 133, 134
-PIN = 2
-METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
-CUTS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
-
-# Magic's generators take w as the width of one finger. Their vias over the diffusion and the
-# gate contacts are left out, because the landings on short gates break the Metal2 area rule (M2.d).
 DEVICES = {
     "n_out": ("sg13_hv_nmos", "w 4 l 2 nf 18 conn_gates 1 topc 0 botc 1"),
     "n_bias_tail": ("sg13_hv_nmos", "w 4 l 2 nf 8 conn_gates 1 topc 1 botc 0"),
@@ -39,163 +27,18 @@ DEVICES = {
     "n_dummy": ("sg13_hv_nmos", "w 3.75 l 0.45 nf 2 conn_gates 1 topc 1 botc 0"),
     "r_zero": ("rppd", "w 1 l 7.5 bar 0 guard 0"),
 }
-LENGTHS = {name: float(params.split()[3]) for name, (_, params) in DEVICES.items()}
-FINGERS = {name: int(params.split()[5]) for name, (_, params) in DEVICES.items() if " nf " in params}
 
 parser = argparse.ArgumentParser(description="Draw ramp_core into build/gds/ramp_core.gds")
 parser.add_argument("--out", type=Path, default=OUT / "ramp_core.gds")
 args = parser.parse_args()
 
-
-# Generate the devices with Magic in one run. In batch, gencell writes an empty cell unless
-# a box exists, so each cell sets one first.
-folder = OUT / "devices"
-folder.mkdir(parents=True, exist_ok=True)
-loop = "\n".join(f"  {name} {device} {{{params}}}" for name, (device, params) in DEVICES.items())
-(folder / "generate.tcl").write_text(f"""foreach {{name device params}} {{
-{loop}
-}} {{
-  load $name
-  box 0 0 0 0
-  if {{$device eq "rppd"}} {{ set vias {{}} }} else {{ set vias {{viasrc 0 viadrn 0 viagate 0}} }}
-  magic::gencell sg13g2::$device $name {{*}}$params {{*}}$vias
-  gds write $name.gds
-}}
-quit -noprompt
-""")
-print(f"ramp_core: generating {len(DEVICES)} devices with Magic in {folder.relative_to(ROOT)}")
-rcfile = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
-run = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "generate.tcl"],
-                     cwd=folder, capture_output=True, text=True, stdin=subprocess.DEVNULL)
-if run.returncode or not all((folder / f"{name}.gds").exists() for name in DEVICES):
-    raise SystemExit(f"ramp_core: Magic failed\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-
-# Read them as cells, without Magic's terminal labels
-lib = gdstk.Library("ramp_core")
-top = lib.new_cell("ramp_core")
-cells = {}
-for name in DEVICES:
-    device = next(cell for cell in gdstk.read_gds(folder / f"{name}.gds").cells if not cell.references)
-    device.name = f"ramp_core_{name}"
-    device.remove(*device.labels)
-    lib.add(device)
-    cells[name] = device
-
-
-def grid(value):
-    return round(value / 0.005) * 0.005
-
-
-def box(layer, x0, y0, x1, y1, datatype=0, cell=None):
-    (cell or top).add(gdstk.rectangle((grid(x0), grid(y0)), (grid(x1), grid(y1)), layer=layer, datatype=datatype))
-
-
-def hwire(metal, x0, x1, y, width=0.3):
-    """A wire whose ends reach 0.15 um past x0 and x1, so that a via there has its endcap."""
-    box(METALS[metal], min(x0, x1) - 0.15, y - width / 2, max(x0, x1) + 0.15, y + width / 2)
-
-
-def vwire(metal, x, y0, y1, width=0.3):
-    box(METALS[metal], x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
-
-
-def via(x, y, lower, upper=None):
-    """Cuts from metal lower up to metal upper, with pads on the metals between."""
-    for level in range(lower, (upper or lower + 1)):
-        box(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
-        if level > lower:
-            box(METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-
-
-def pin(metal, text, x0, y0, x1, y1, label_y=None):
-    box(METALS[metal], x0, y0, x1, y1)
-    box(METALS[metal], x0, y0, x1, y1, PIN)
-    top.add(gdstk.Label(text, ((x0 + x1) / 2, (y0 + y1) / 2 if label_y is None else label_y), layer=METALS[metal], texttype=PIN))
-
-
-def tie(x0, x1, y, well):
-    """Substrate tie (p+ with pSD) or NWell tie (n+), with a contact every 0.36 um."""
-    box(ACTIV, x0, y - 0.18, x1, y + 0.18)
-    if well == "p":
-        box(PSD, x0 - 0.03, y - 0.21, x1 + 0.03, y + 0.21)
-    count = int((x1 - x0 - 0.4) / 0.36) + 1
-    start = (x0 + x1) / 2 - (count - 1) * 0.18
-    for index in range(count):
-        x = start + index * 0.36
-        box(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    box(METAL1, x0 + 0.02, y - 0.15, x1 - 0.02, y + 0.15)
-
-
-def diffusion(cell):
-    boxes = [polygon.bounding_box() for polygon in cell.polygons if polygon.layer == ACTIV]
-    return (min(b[0][0] for b in boxes), min(b[0][1] for b in boxes)), (max(b[1][0] for b in boxes), max(b[1][1] for b in boxes))
-
-
-class Device:
-    """A placed Magic device, its diffusion box and the x of each source or drain strip."""
-
-    def __init__(self, name, x0, y0):
-        cell = cells[name]
-        (ax0, ay0), (ax1, ay1) = diffusion(cell)
-        top.add(gdstk.Reference(cell, (grid(x0 - ax0), grid(y0 - ay0))))
-        self.x0, self.y0, self.x1, self.y1 = x0, y0, x0 + ax1 - ax0, y0 + ay1 - ay0
-        self.pitch = LENGTHS[name] + 0.38
-        self.fingers = FINGERS[name]
-
-    def strip(self, index):
-        return self.x0 + 0.15 + index * self.pitch
-
-    def gate(self, index):
-        return self.strip(index) + self.pitch / 2
-
-    def strips(self, parity):
-        return [self.strip(index) for index in range(parity, self.fingers + 1, 2)]
-
-    def gate_y(self, side):
-        """The height of a via on the gate strap once it is widened."""
-        return self.y1 + 0.295 if side == "top" else self.y0 - 0.295
-
-    def widen(self, xa, xb, side):
-        """Widen the gate strap in Metal1 from xa to xb to land vias on it."""
-        if side == "top":
-            box(METAL1, xa, self.y1 + 0.14, xb, self.y1 + 0.45)
-        else:
-            box(METAL1, xa, self.y0 - 0.45, xb, self.y0 - 0.14)
-
-    def to_tie(self, parity, y):
-        """Metal1 from the source strips straight to a tie at y."""
-        for x in self.strips(parity):
-            if y > self.y1:
-                box(METAL1, x - 0.13, self.y1 - 0.2, x + 0.13, y)
-            else:
-                box(METAL1, x - 0.13, y, x + 0.13, self.y0 + 0.2)
-
-    def track(self, parity, y, x0=None, x1=None, strips=None):
-        """Metal2 across the device at y, with a via on each chosen strip."""
-        xs = strips if strips is not None else self.strips(parity)
-        hwire(2, min(xs + [x0 or xs[0]]), max(xs + [x1 or xs[0]]), y)
-        for x in xs:
-            via(x, y, 1)
-
-
-def capacitor(name, size):
-    """cap_cmim: MIM on a Metal5 bottom plate, TopMetal1 top plate through Vmim cuts."""
-    cell = lib.new_cell(name)
-    box(MIM, 0, 0, size, size, cell=cell)
-    box(METAL5, -0.6, -0.6, size + 0.6, size + 0.6, cell=cell)
-    box(TOPMETAL1, 0.2, 0.2, size - 0.2, size - 0.2, cell=cell)
-    count = int((size - 1.24 + 0.84) / 1.26)
-    start = (size - count * 1.26 + 0.84) / 2
-    for row in range(count):
-        for column in range(count):
-            x, y = start + column * 1.26, start + row * 1.26
-            box(VMIM, x, y, x + 0.42, y + 0.42, cell=cell)
-    return cell
-
+block = Block("ramp_core", DEVICES)
+top, cells = block.top, block.cells
+box, hwire, vwire, via, pin, tie = block.box, block.hwire, block.vwire, block.via, block.pin, block.tie
 
 # Place Cf's 16 units inside a ring of 20 dummies
 UNIT, PITCH = 13.75, 15.6
-unit = capacitor("ramp_core_cf_unit", UNIT)
+unit = block.capacitor("ramp_core_cf_unit", UNIT)
 
 
 def unit_origin(column, row):
@@ -243,11 +86,11 @@ Y_OUT, Y_AMP, Y_PMOS, Y_SWITCH_P, Y_SWITCH_N = 44.0, 50.4, 58.6, 65.6, 74.0
 Y_TIE_B, Y_TIE_C, Y_TIE_D = 48.98, 64.58, 80.58
 TIE_LEFT, TIE_RIGHT = X0 - 2.6, X0 + 45.2
 
-n_out = Device("n_out", X0 + 0.93, Y_OUT)
-n_bias_tail = Device("n_bias_tail", X0 + 1.83, Y_AMP)
-n_pair = Device("n_pair", X0 + 27.33, Y_AMP)
-p_out = Device("p_out", X0 + 1.59, Y_PMOS)
-p_mirror = Device("p_mirror", X0 + 30.93, Y_PMOS)
+n_out = block.place("n_out", X0 + 0.93, Y_OUT)
+n_bias_tail = block.place("n_bias_tail", X0 + 1.83, Y_AMP)
+n_pair = block.place("n_pair", X0 + 27.33, Y_AMP)
+p_out = block.place("p_out", X0 + 1.59, Y_PMOS)
+p_mirror = block.place("p_mirror", X0 + 30.93, Y_PMOS)
 
 COLUMNS = {"close": X0 + 4.0, "reset": X0 + 12.0, "start": X0 + 20.0, "delay1": X0 + 25.0, "delay2": X0 + 29.5,
            "dummy": X0 + 35.0}
@@ -255,7 +98,7 @@ COLUMNS = {"close": X0 + 4.0, "reset": X0 + 12.0, "start": X0 + 20.0, "delay1": 
 
 def column_device(name, column, y0, y1=None):
     (ax0, ay0), (ax1, ay1) = diffusion(cells[name])
-    return Device(name, COLUMNS[column] - (ax1 - ax0) / 2, y0 if y1 is None else y1 - (ay1 - ay0))
+    return block.place(name, COLUMNS[column] - (ax1 - ax0) / 2, y0 if y1 is None else y1 - (ay1 - ay0))
 
 
 Y_SWITCH_P_TOP = Y_SWITCH_P + 5.0
@@ -346,7 +189,7 @@ for y in (Y_MIRROR, Y_GATE_P, Y_PMOS + 1.0):
 
 # Place the Miller capacitor under the output stage and take first up from its top plate
 MILLER = 35.5
-miller = capacitor("ramp_core_cc", MILLER)
+miller = block.capacitor("ramp_core_cc", MILLER)
 top.add(gdstk.Reference(miller, (X0 + 0.6, 0.6)))
 Y_FIRST_STACK = MILLER + 3.0
 box(TOPMETAL1, X_FIRST - 1.0, MILLER - 0.6, X_FIRST + 1.0, Y_FIRST_STACK + 0.7)
@@ -519,8 +362,4 @@ for name, y in (("ib", Y_IB), ("vcm", Y_GATE_AMP)):
     pin(2, name, TIE_RIGHT + 0.7, y - 0.15, TIE_RIGHT + 1.3, y + 0.15)
 
 # Write the layout
-args.out.parent.mkdir(parents=True, exist_ok=True)
-lib.write_gds(args.out)
-(x0, y0), (x1, y1) = top.bounding_box()
-print(f"ramp_core: wrote {args.out.relative_to(ROOT) if args.out.is_relative_to(ROOT) else args.out}, "
-      f"{x1 - x0:.2f} um x {y1 - y0:.2f} um")
+block.write(args.out)

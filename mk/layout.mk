@@ -1,19 +1,20 @@
-# ramp_core layout and its plot
+# Drawn blocks and their plots
 
-LAYOUT_GDS := build/gds/ramp_core.gds
-LAYOUT_PNG := doc/ramp_core_layout.png
+LAYOUT_BLOCKS := ramp_core sampler comparator ramp_source
+LAYOUT_GDS := $(foreach block,$(LAYOUT_BLOCKS),$(if $(wildcard layout/$(block).py),build/gds/$(block).gds))
+LAYOUT_PNG := $(LAYOUT_GDS:build/gds/%.gds=doc/%_layout.png)
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_GDS): layout/ramp_core.py mk/layout.mk
-	$(PYTHON) layout/ramp_core.py --out $@
+build/gds/%.gds: layout/%.py layout/draw.py mk/layout.mk
+	$(PYTHON) layout/$*.py --out $@
 
-# The sign-off of ramp_core reads the drawn GDS
+# The sign-off of the drawn blocks reads their GDS
 signoff: layout
 
 layout_plot: $(LAYOUT_PNG)
 
-$(LAYOUT_PNG): $(LAYOUT_GDS) layout/plot_ramp_core.py
-	$(PYTHON) layout/plot_ramp_core.py --gds $< --out $@
+doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py --gds $< --out $@
 
 .PHONY: layout layout_plot

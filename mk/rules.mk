@@ -1,6 +1,8 @@
-# Own measurement of LU.b and the wide-line spacing rules on the drawn ramp core
+# Own measurement of LU.b and the wide-line spacing rules on every drawn block
 
 rules: layout
-	$(PYTHON) layout/rule_check.py $(LAYOUT_GDS)
+	@for gds in $(LAYOUT_GDS); do \
+		$(PYTHON) layout/rule_check.py $$gds || exit 1; \
+	done
 
 .PHONY: rules

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-# ramp_core layout plot
+# Layout plot
 
 import argparse
 import os
@@ -8,11 +8,9 @@ from pathlib import Path
 import klayout.db as db
 import klayout.lay as lay
 
-ROOT = Path(__file__).resolve().parent.parent
-
-parser = argparse.ArgumentParser(description="Draw the ramp_core GDS into a PNG with the kit's layer colours")
-parser.add_argument("--gds", type=Path, default=ROOT / "build/gds/ramp_core.gds")
-parser.add_argument("--out", type=Path, default=ROOT / "doc/ramp_core_layout.png")
+parser = argparse.ArgumentParser(description="Draw a block's GDS into a PNG with the kit's layer colours")
+parser.add_argument("--gds", type=Path, required=True)
+parser.add_argument("--out", type=Path, required=True)
 parser.add_argument("--width", type=int, default=1100)
 args = parser.parse_args()
 
@@ -29,4 +27,4 @@ box = view.active_cellview().cell.dbbox()
 view.zoom_box(box.enlarged(db.DVector(box.width() * 0.02, box.height() * 0.02)))
 height = round(args.width * box.height() / box.width())
 view.save_image(str(args.out), args.width, height)
-print(f"plot_ramp_core: wrote {args.out} ({args.width} x {height} px, {args.out.stat().st_size // 1024} kB)")
+print(f"plot_layout: wrote {args.out} ({args.width} x {height} px, {args.out.stat().st_size // 1024} kB)")
