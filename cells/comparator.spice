@@ -29,15 +29,18 @@ xmg_r mirror outn vdda vdda sg13_hv_pmos w=12u l=2u ng=3
 xmg_d mirror mirror vssa vssa sg13_hv_nmos w=12u l=4u ng=3
 xmg_n gain mirror vssa vssa sg13_hv_nmos w=12u l=4u ng=3
 
-* Hold the gain node near 1.8 V when high, so that both edges swing about
-* 0.8 V to the trip point and the two crossing delays match.
-xmk_top gain gain clamp vssa sg13_hv_nmos w=4u l=0.45u ng=1
-xmk_bottom clamp clamp vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1
+* Clamp the gain node one diode drop above the mirror diode. The clamp carries no
+* current where the gain stage balances, so unlike a clamp to vssa it pulls no offset
+* into the trip point at hot or fast corners.
+xmk_high gain gain mirror vssa sg13_hv_nmos w=8u l=0.45u ng=2
 
-* The first inverter trips near 1.0 V, close to the mirror diode voltage,
-* to match the drain voltages of the gain stage and keep its offset low.
-xmv1_n mid gain vssa vssa sg13_hv_nmos w=4u l=0.45u ng=1
-xmv1_p mid gain vdda vdda sg13_hv_pmos w=1u l=0.4u ng=1
+* The first stage is a 1/12 copy of the mirror diode, loaded by 1/24 copies of xmg_p
+* and xmg_r, so that it trips where the gain stage balances at every corner. The load
+* is drawn 1.25 times wider, which sets the trip just above the balance point and
+* evens out the two crossing delays.
+xmv1_n mid gain vssa vssa sg13_hv_nmos w=1u l=4u ng=1
+xmv1_pp mid outp vdda vdda sg13_hv_pmos w=0.625u l=2u ng=1
+xmv1_pn mid outn vdda vdda sg13_hv_pmos w=0.625u l=2u ng=1
 
 * output inverter
 xmv2_n out mid vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1

@@ -92,12 +92,20 @@ quit -noprompt
     def vwire(self, metal, x, y0, y1, width=0.3):
         self.box(METALS[metal], x - width / 2, min(y0, y1) - 0.15, x + width / 2, max(y0, y1) + 0.15)
 
+    def stub(self, x, y0, y1):
+        """A Metal1 stub from a gate strap or a strip to a via, narrow enough to stay a thin line (M1.e)."""
+        self.vwire(1, x, y0, y1, width=0.26)
+
     def via(self, x, y, lower, upper=None):
         """Cuts from metal lower up to metal upper, with pads on the metals between."""
         for level in range(lower, (upper or lower + 1)):
             self.box(CUTS[level], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
             if level > lower:
                 self.box(METALS[level], x - 0.2, y - 0.2, x + 0.2, y + 0.2)
+
+    def extend(self, x, y_from, y_to):
+        """Metal1 from a source or drain strip at x out to another height, past its diffusion."""
+        self.box(METAL1, x - 0.13, min(y_from, y_to), x + 0.13, max(y_from, y_to))
 
     def pin(self, metal, text, x0, y0, x1, y1, label_y=None):
         self.box(METALS[metal], x0, y0, x1, y1)
@@ -175,6 +183,13 @@ class Device:
             self.block.box(METAL1, xa, self.y1 + 0.14, xb, self.y1 + 0.45)
         else:
             self.block.box(METAL1, xa, self.y0 - 0.45, xb, self.y0 - 0.14)
+
+    def short(self, side):
+        """Join a dummy's strips to its gate strap in Metal1, so that LVS drops it."""
+        if side == "top":
+            self.block.box(METAL1, self.x0 + 0.02, self.y1 - 0.3, self.x1 - 0.02, self.y1 + 0.45)
+        else:
+            self.block.box(METAL1, self.x0 + 0.02, self.y0 - 0.45, self.x1 - 0.02, self.y0 + 0.3)
 
     def to_tie(self, parity, y):
         """Metal1 from the source strips straight to a tie at y."""

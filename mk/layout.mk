@@ -1,7 +1,7 @@
 # Drawn blocks and their plots
 
 LAYOUT_BLOCKS := ramp_core sampler comparator ramp_source
-LAYOUT_GDS := $(foreach block,$(LAYOUT_BLOCKS),$(if $(wildcard layout/$(block).py),build/gds/$(block).gds))
+LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 LAYOUT_PNG := $(LAYOUT_GDS:build/gds/%.gds=doc/%_layout.png)
 
 layout: $(LAYOUT_GDS)
