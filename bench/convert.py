@@ -3,108 +3,19 @@
 
 import argparse
 import os
-import re
-import subprocess
 import sys
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure  # noqa: E402
+import model_run  # noqa: E402
+from simulation import deck_text, environment, ramp_run, search_trim, set_param, simulate  # noqa: E402
 
-ROOT = os.getcwd()
 CONV5_LEVELS = [1.05, 1.40, 1.70, 2.00, 2.35]
 CONV3_LEVELS = [1.05, 1.70, 2.35]
 FRAME_LEVELS = (2.35, 1.05)
 OFFSET_TRIM_CODE = 26
-RAMP_FIGURES = ["start_v", "fall_slope_mv_us", "rise_slope_mv_us", "t_fall_170_ns", "t_rise_170_ns", "fall_time_ns"]
 CONVERSION_FIGURES = ["count", "code", "valid", "over", "under"]
-_FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|interrupted due to error|timestep too small|"
-                      r"no such command|unable to open|cannot open|undefined parameter|too (few|many) parameters", re.I | re.M)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        sys.exit(f"convert: {name} is not set; run this bench through signoff")
-    return value
-
-
-def deck_text(path):
-    """A deck with the project root in place of $ROOT, its own includes from the project inlined."""
-    with open(os.path.join(ROOT, path)) as handle:
-        lines = handle.read().splitlines()
-    text = []
-    for line in lines:
-        words = line.split()
-        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
-            text.append(deck_text(words[1][len("$ROOT/"):]))
-        else:
-            text.append(line.replace("$ROOT", ROOT))
-    return "\n".join(text) + "\n"
-
-
-def header(at_trim=False):
-    """The corner's header; for the trim search, at 27 C, 3.3 V and 1.2 V on the corner's process."""
-    with open(environment("SIGNOFF_HEADER")) as handle:
-        text = handle.read()
-    if at_trim:
-        text = re.sub(r"^\.temp .*$", ".temp 27", text, flags=re.M)
-        text = re.sub(r"^\.param vdd=.*$", ".param vdd=3.3", text, flags=re.M)
-        text = re.sub(r"^\.param vddd=.*$", ".param vddd=1.2", text, flags=re.M)
-    return text
-
-
-def simulate(name, body, names, at_trim=False, optional=()):
-    """Run one deck in its own folder and return its figures; any failure stops the bench.
-
-    Figures named in optional are returned where the deck printed them.
-    """
-    folder = os.path.join(environment("SIGNOFF_DIR"), name)
-    os.makedirs(folder, exist_ok=True)
-    title, _, rest = body.partition("\n")
-    netlist = environment("SIGNOFF_NETLIST")
-    with open(os.path.join(folder, "run.sp"), "w") as handle:
-        handle.write(f"{title}\n{header(at_trim)}.include {netlist}\n{rest}")
-    print(f"convert: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, "run.log"), "w") as handle:
-        handle.write(log)
-    failure = _FAILURE.search(log)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0) if failure else f"exit code {result.returncode}"
-        sys.exit(f"convert: {name} failed ({reason}); see {folder}/run.log")
-    try:
-        return measure.read_figures(log, names, optional)
-    except measure.MeasureError as error:
-        sys.exit(f"convert: {name}: {error}; see {folder}/run.log")
-
-
-def set_param(text, name, value):
-    """Replace a deck's '.param name = value' line, which must be there."""
-    pattern = re.compile(rf"^\.param\s+{name}\s*=.*$", re.M)
-    if not pattern.search(text):
-        sys.exit(f"convert: the deck has no .param {name} line")
-    return pattern.sub(f".param {name} = {value}", text)
-
-
-def ramp_run(name, trim_code, at_trim=False):
-    body = set_param(deck_text("bench/ramp.sp"), "trim_code", trim_code)
-    return simulate(name, body, RAMP_FIGURES, at_trim)
-
-
-def search_trim():
-    """Trim code at 27 C and 3.3 V on the corner's process, from the ramp blocks alone."""
-    def slope(code):
-        figures = ramp_run(f"trim_{code}", code, at_trim=True)
-        return (figures["fall_slope_mv_us"] + figures["rise_slope_mv_us"]) / 2
-    try:
-        code, slopes = measure.trim_search(slope, log=lambda text: print("convert: " + text, flush=True))
-    except measure.MeasureError as error:
-        sys.exit(f"convert: trim search failed: {error}")
-    print(f"trim_code = {code}")
-    print(f"trim_slope_mv_us = {slopes[code]:.3f}")
-    print(f"trim_runs = {len(slopes)}")
-    return code
 
 
 def convert(level, trim_code):
@@ -120,16 +31,43 @@ def convert(level, trim_code):
     print(f"code_{tag} = {figures['code']:.0f}")
     print(f"count_{tag} = {figures['count']:.0f}")
     print(f"error_{tag}_lsb = {figures['code'] - measure.ideal_code(level):.3f}")
-    return figures["code"]
+    return int(figures["code"]), int(figures["count"])
 
 
 def conversions(levels):
+    """Codes and counts of one-conversion runs at the levels, after the trim search."""
     trim_code = search_trim()
-    codes = [convert(level, trim_code) for level in levels]
-    worst, signed, level = measure.worst_error(levels, codes)
+    results = {level: convert(level, trim_code) for level in levels}
+    worst, signed, level = measure.worst_error(levels, [results[level][0] for level in levels])
     print(f"max_error_lsb = {worst:.3f}")
     print(f"worst_level_v = {level:.2f}")
-    return trim_code, dict(zip(levels, codes))
+    return trim_code, results
+
+
+def agreement(trim_code, results):
+    """Model against the transistor runs of conv3 at the same corner and trim code.
+
+    The codes are compared as the specification's row reads them, and the unclipped counts, two
+    a LSB, as well, so that the difference shows at half-LSB resolution.
+    """
+    parameters = model_run.block_parameters(trim_code, prefix="agree")
+    path = os.path.join(environment("SIGNOFF_DIR"), "model_parameters.txt")
+    model_run.write_parameters(path, parameters, trim_code)
+    levels = sorted(results)
+    records = model_run.model_results(path, levels)
+    try:
+        worst_code, worst_count = measure.model_differences([results[level] for level in levels],
+                                                            [(entry.code, entry.count) for entry in records])
+    except measure.MeasureError as error:
+        sys.exit(f"convert: model agreement: {error}")
+    for level, entry in zip(levels, records):
+        tag = model_run.delay_tag(level)
+        print(f"model_code_{tag} = {entry.code}")
+        print(f"model_count_{tag} = {entry.count}")
+        print(f"model_difference_{tag}_lsb = {entry.code - results[level][0]}")
+        print(f"model_count_difference_{tag}_lsb = {(entry.count - results[level][1]) / 2:.1f}")
+    print(f"model_error_lsb = {worst_code}")
+    print(f"model_error_counts_lsb = {worst_count:.1f}")
 
 
 def offset():
@@ -167,10 +105,7 @@ def overrange():
     trim_code = search_trim()
     values = {}
     for level in (1.05, 2.35, 2.40):
-        convert(level, trim_code)
-        tag = f"{level:.2f}".replace(".", "v")
-        with open(os.path.join(environment("SIGNOFF_DIR"), f"convert_{tag}", "run.log")) as handle:
-            count = measure.read_figures(handle.read(), ["count"])["count"]
+        _, count = convert(level, trim_code)
         values[level] = (count - measure.COUNT_OFFSET) / 2
     line = values[1.05] + (values[2.35] - values[1.05]) * (2.40 - 1.05) / (2.35 - 1.05)
     print(f"dev_2v40_lsb = {abs(values[2.40] - line):.3f}")
@@ -183,7 +118,7 @@ def overrange():
 def frames():
     """Two frames without reset in both orders; each second code against a lone conversion."""
     trim_code = search_trim()
-    lone = {level: convert(level, trim_code) for level in FRAME_LEVELS}
+    lone = {level: convert(level, trim_code)[0] for level in FRAME_LEVELS}
     names = [f"{frame}_{figure}" for frame in ("first", "second") for figure in CONVERSION_FIGURES]
     worst = 0.0
     for first, second in (FRAME_LEVELS, FRAME_LEVELS[::-1]):
@@ -213,7 +148,8 @@ def main():
     elif mode == "conv5":
         conversions(CONV5_LEVELS)
     elif mode == "conv3":
-        trim_code, codes = conversions(CONV3_LEVELS)
+        trim_code, results = conversions(CONV3_LEVELS)
+        codes = {level: code for level, (code, _) in results.items()}
         deviation = measure.deviation_1v70(codes[1.05], codes[1.70], codes[2.35])
         gain = measure.gain_error_pct(codes[1.05], codes[2.35])
         print(f"dev_1v70_lsb = {abs(deviation):.3f}")
@@ -222,8 +158,7 @@ def main():
         print(f"gain_error_signed_pct = {gain:.3f}")
 
         # Compare the model at the same corner and trim code
-        import model
-        model.agreement(trim_code, codes)
+        agreement(trim_code, results)
     elif mode == "overrange":
         overrange()
     elif mode == "frames":

@@ -5,6 +5,7 @@
 module logic_tb;
 
   import lysramp_model_pkg::*;
+  import model_params_pkg::*;
 
   localparam real PERIOD = 5.0;
   localparam real FRAME = 6250.0;
@@ -119,8 +120,8 @@ module logic_tb;
 
     // Find the cmp edges of the frame
     held = level;
-    balance = held - 1.0e-3 * pedestal_mv / plate_gain;
-    trip = balance + 1.0e-3 * comparator_offset_mv / plate_gain;
+    balance = balance_v(held);
+    trip = balance + 1.0e-3 * comparator_offset_mv / plate_gain(held);
     pulse = trip > vertex_v;
     if (trip >= start_v) result.cmp_rise = RMP_RISE + delay_fall(held);
     else result.cmp_rise = DN_RISE + ((ramp_fall(trip) > 0.0) ? ramp_fall(trip) : 0.0) + delay_fall(held);

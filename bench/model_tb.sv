@@ -5,6 +5,7 @@
 module model_tb;
 
   import lysramp_model_pkg::*;
+  import model_params_pkg::*;
 
   // Frame 0 starts at the first rising edge after reset, and each result is
   // read 1.25 ns after the edge that starts cycle 3 of the next frame.

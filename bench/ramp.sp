@@ -81,8 +81,9 @@ xcmp_load cmp 0 cap_cmim w=3.6u l=3.6u
 
 .save v(ramp) v(dn_h) v(vdda) i(viref)
 
-* The ramp is linear between the switching events, so 5 ns steps lose nothing in its crossings.
-.tran 5n 6400n
+* The ramp is linear between the switching events, so steps of up to 20 ns lose nothing in its
+* crossings: against 5 ns steps they moved by at most 0.05 ns, and the slopes by 0.001 mV/us.
+.tran 20n 6400n
 
 .control
 run

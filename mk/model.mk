@@ -1,6 +1,6 @@
 # Real-number model and its testbenches
 
-MODEL_SOURCES := model/lysramp_model_pkg.sv model/sampler_model.sv model/comparator_model.sv \
+MODEL_SOURCES := model/lysramp_model_pkg.sv model/model_params_pkg.sv model/sampler_model.sv model/comparator_model.sv \
 	model/ramp_model.sv model/lysramp_model.sv rtl/lysramp_ctrl.sv
 MODEL_BINARIES := build/model/model_tb build/model/logic_tb
 

@@ -17,6 +17,7 @@ module comparator_model
 
   real         n_fall;
   real         n_rise;
+  real         n_ramp;
   realtime     rise_at;
   bit          rise_pending = 1'b0;
   int unsigned frame = 0;
@@ -43,8 +44,12 @@ module comparator_model
   always @(posedge holding) begin
     n_fall = noise_on ? gauss(1.0e-3 * comparator_noise_mv) : 0.0;
     n_rise = noise_on ? gauss(1.0e-3 * comparator_noise_mv) : 0.0;
-    trip_fall = balance + (1.0e-3 * comparator_offset_mv + n_fall) / plate_gain;
-    trip_rise = balance + (1.0e-3 * comparator_offset_mv + n_rise) / plate_gain;
+    trip_fall = balance + (1.0e-3 * comparator_offset_mv + n_fall) / plate_gain(held);
+    trip_rise = balance + (1.0e-3 * comparator_offset_mv + n_rise) / plate_gain(held);
+
+    // Move the rise crossing by the ramp's own noise since the fall crossing
+    n_ramp = noise_on ? gauss(ramp_noise_rms_v(held)) : 0.0;
+    trip_rise = trip_rise + n_ramp;
   end
 
   // Rise after the falling crossing

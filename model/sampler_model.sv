@@ -22,7 +22,7 @@ module sampler_model
     held = vin + n_ktc;
 
     // Find the ramp level that returns the top plate to vcm
-    balance = held - 1.0e-3 * pedestal_mv / plate_gain;
+    balance = balance_v(held);
     holding = 1'b1;
   end
 

@@ -143,3 +143,21 @@ def trim_search(slope_of_code, target=TARGET_SLOPE_MV_US, first=26, max_runs=TRI
     if best in (0, TRIM_CODES - 1):
         raise MeasureError(f"trim search landed on the end code {best}")
     return best, slopes
+
+
+def model_differences(transistor, model):
+    """Largest code difference and largest count difference in LSB between two lists of (code, count).
+
+    The counts are unclipped and run two a LSB, so their difference shows half an LSB.
+    """
+    if len(transistor) != len(model) or not transistor:
+        raise MeasureError("the transistor and model results must pair up")
+    worst_code = 0
+    worst_count = 0
+    for (code, count), (model_code, model_count) in zip(transistor, model):
+        for value in (code, count, model_code, model_count):
+            if value != int(value) or value < 0:
+                raise MeasureError(f"codes and counts must be whole and not negative, got {value}")
+        worst_code = max(worst_code, abs(int(model_code) - int(code)))
+        worst_count = max(worst_count, abs(int(model_count) - int(count)))
+    return worst_code, worst_count / 2

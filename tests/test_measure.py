@@ -158,3 +158,31 @@ def test_read_figures_optional_present_absent_and_garbled():
         measure.read_figures(text + "rise_1000mv_ns = nan\n", ["start_v"], ["rise_1000mv_ns"])
     with pytest.raises(measure.MeasureError):
         measure.read_figures("fall_1000mv_ns = 2713.6\n", ["start_v"], ["fall_1000mv_ns"])
+
+
+@pytest.mark.parametrize("order", ["larger_first", "larger_last"])
+def test_model_differences_pick_the_larger_in_either_order(order):
+    print(f"model against transistors, {order}")
+    transistor = [(34, 196), (510, 1148), (987, 2102)]
+    model = [(35, 197), (510, 1149), (986, 2099)]
+    if order == "larger_last":
+        transistor, model = transistor[::-1], model[::-1]
+    code, count = measure.model_differences(transistor, model)
+    assert code == 1
+    assert count == pytest.approx(1.5)
+
+
+def test_model_differences_read_half_lsb_that_codes_hide():
+    print("one count apart reads 0.5 LSB, although both counts give the same code")
+    assert measure.model_differences([(510, 1148)], [(510, 1149)]) == (0, 0.5)
+
+
+@pytest.mark.parametrize("transistor, model", [
+    ([(34, 196)], []),
+    ([], []),
+    ([(34, 196.5)], [(34, 196)]),
+    ([(34, -1)], [(34, 196)]),
+], ids=["unpaired", "empty", "fraction", "negative"])
+def test_model_differences_reject_bad_input(transistor, model):
+    with pytest.raises(measure.MeasureError):
+        measure.model_differences(transistor, model)

@@ -77,6 +77,47 @@ def test_unequal_delays(tmp_path):
     assert [row["code"] for row in rows] == [code - 2 for code in codes]
 
 
+def test_pedestal_follows_the_level(tmp_path):
+    # A pedestal falling to -1 LSB at 2.4 V raises the balance level by up to one LSB, so the
+    # pulse widens and the codes read high by the share of the range
+    params = tmp_path / "params.txt"
+    rows = "sampler 1.0 0.0 1.0\nsampler 2.4 -1.3671875 1.0\n"
+    params.write_text(IDEAL.read_text().replace("sampler 1.7 0.0 1.0\n", rows))
+    codes = [100, 600, 900]
+    rows = convert(tmp_path, [centre(code) for code in codes], params)
+    assert [row["code"] for row in rows] == [100, 601, 901]
+
+
+def test_plate_gain_scales_the_comparator_offset(tmp_path):
+    # An offset of 0.6836 mV on a plate gain of 0.5 moves the trip level by 1.367 mV, one LSB
+    # up, so the pulse widens by two counts
+    params = tmp_path / "params.txt"
+    text = IDEAL.read_text().replace("comparator_offset_mv 0.0", "comparator_offset_mv 0.68359375")
+    params.write_text(text.replace("sampler 1.7 0.0 1.0", "sampler 1.7 0.0 0.5"))
+    codes = [100, 511, 900]
+    rows = convert(tmp_path, [centre(code) for code in codes], params)
+    assert [row["code"] for row in rows] == [code + 1 for code in codes]
+
+
+def test_ramp_noise_spreads_the_codes(tmp_path):
+    # With 2 LSB of ramp noise one level reads several codes; without it, one code
+    params = tmp_path / "params.txt"
+    text = IDEAL.read_text().replace("comparator_noise_mv 0.041", "comparator_noise_mv 0.0")
+    params.write_text(text)
+    quiet = tmp_path / "quiet.txt"
+    quiet.write_text(text)
+    params.write_text(text.replace("ramp_noise 1.7 0.0", "ramp_noise 1.7 2.734375"))
+    codes = {}
+    for name, path in (("noisy", params), ("quiet", quiet)):
+        result = run([f"+params={path}", f"+out={name}.txt", "+mode=sweep", "+start=1.70068", "+stop=1.70068",
+                      "+points=40", "+noise=1", "+seed=5"], tmp_path)
+        assert result.returncode == 0, "model_tb failed"
+        codes[name] = {row["code"] for row in records(tmp_path / f"{name}.txt")}
+    print(f"codes read: {codes}")
+    assert len(codes["quiet"]) == 1
+    assert len(codes["noisy"]) >= 3
+
+
 def test_seeds(tmp_path):
     sweep = [f"+params={IDEAL}", "+mode=sweep", "+start=1.30", "+stop=1.31", "+points=300", "+noise=1"]
     texts = []
@@ -90,12 +131,18 @@ def test_seeds(tmp_path):
 
 @pytest.mark.parametrize("old, new, message", [
     ("start_v 2.4875", "start_v 2.48x75", "line 6: '2.48x75' is not a number"),
-    ("plate_gain 1.0\n", "", "plate_gain is missing"),
+    ("comparator_noise_mv 0.041\n", "", "comparator_noise_mv is missing"),
     ("temp_c 27.0", "temperature 27.0", "line 4: unknown key 'temperature'"),
     ("ramp 1.35 2080.0 800.0", "ramp 1.35 2080.0", "line 14: ramp needs LEVEL_V FALL_NS RISE_NS"),
     ("ramp 1.7 1440.0", "ramp 1.3 1440.0", "line 15: ramp levels must ascend"),
     ("delay 1.0 10.0 10.0\ndelay 2.4 10.0 10.0\n", "", "the delay table needs at least 1 line"),
-], ids=["garbled", "missing_scalar", "unknown_key", "short_line", "descending", "no_delay"])
+    ("sampler 1.7 0.0 1.0\n", "", "the sampler table needs at least 1 line"),
+    ("sampler 1.7 0.0 1.0", "sampler 1.7 0.0", "line 8: sampler needs LEVEL_V PEDESTAL_MV PLATE_GAIN"),
+    ("sampler 1.7 0.0 1.0", "sampler 1.7 0.0 -1.0", "line 8: the plate gain must be positive"),
+    ("ramp_noise 1.7 0.0\n", "", "the ramp_noise table needs at least 1 line"),
+    ("ramp_noise 1.7 0.0", "ramp_noise 1.7 -0.1", "line 9: the ramp noise is negative"),
+], ids=["garbled", "missing_scalar", "unknown_key", "short_line", "descending", "no_delay", "no_sampler",
+        "short_sampler", "negative_gain", "no_ramp_noise", "negative_noise"])
 def test_bad_params(tmp_path, old, new, message):
     assert old in IDEAL.read_text()
     params = tmp_path / "params.txt"

@@ -1,4 +1,4 @@
-"""Model bench measures: table interpolation, INL shares and the delays' reference."""
+"""Model bench measures: table interpolation, INL shares, the delays' reference and the noise."""
 
 import sys
 from pathlib import Path
@@ -7,6 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "bench"))
 import model  # noqa: E402
+import model_run  # noqa: E402
 
 SLOPE_V_NS = 0.546875e-3
 
@@ -46,35 +47,63 @@ def test_endpoint_deviation_picks_the_larger_in_either_order(order):
     assert model.endpoint_deviation(values) == pytest.approx(-0.4)
 
 
+def parameters(ramp=None, delay=None, sampler=None, offset_mv=0.0):
+    return {"ramp": ramp or ideal_ramp(), "delay": delay or [(1.70, 12.0, 12.0)],
+            "sampler": sampler or [(1.70, -0.15, 0.95)], "comparator_offset_mv": offset_mv}
+
+
 def test_ideal_ramp_gives_no_inl():
-    ramp_share, comparator_share = model.inl_shares({"ramp": ideal_ramp(),
-                                                     "delay": [(1.05, 12.0, 11.0), (2.35, 12.0, 11.0)]})
-    assert abs(ramp_share) < 1e-6
-    assert abs(comparator_share) < 1e-6
+    shares = model.inl_shares(parameters(delay=[(1.05, 12.0, 11.0), (2.35, 12.0, 11.0)]))
+    assert all(abs(share) < 1e-6 for share in shares)
 
 
 def test_late_rise_at_mid_scale_reads_one_lsb_high():
     print("a rise 5 ns late at 1.70 V widens the pulse by two counts, one LSB")
-    ramp_share, _ = model.inl_shares({"ramp": ideal_ramp(bow_ns=5.0), "delay": [(1.70, 12.0, 12.0)]})
+    ramp_share, _, _ = model.inl_shares(parameters(ramp=ideal_ramp(bow_ns=5.0)))
     assert ramp_share == pytest.approx(1.0, abs=0.02)
 
 
 def test_rise_delay_bow_reads_in_the_comparator_share():
     delay = [(1.05, 12.0, 12.0), (1.70, 12.0, 14.5), (2.35, 12.0, 12.0)]
-    ramp_share, comparator_share = model.inl_shares({"ramp": ideal_ramp(), "delay": delay})
+    ramp_share, comparator_share, _ = model.inl_shares(parameters(delay=delay))
     assert abs(ramp_share) < 1e-6
     # the line runs through the delays extended to 1.0 V and 2.4 V, 2.5 ns x 0.05 / 0.65 below 12 ns
     assert comparator_share == pytest.approx(0.5 * (1 + 0.05 / 0.65), abs=0.001)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_pedestal_bow_reads_in_the_sampler_share(sign):
+    print(f"a pedestal {sign * 1.367:+.3f} mV away from the line at 1.70 V reads {-sign} LSB over a plate gain of 1")
+    sampler = [(1.05, 0.0, 1.0), (1.70, sign * 1.3671875, 1.0), (2.35, 0.0, 1.0)]
+    _, _, sampler_share = model.inl_shares(parameters(sampler=sampler))
+    assert sampler_share == pytest.approx(-sign * (1 + 0.05 / 0.65), abs=0.01)
+
+
+def test_plate_gain_change_scales_the_offset_in_the_sampler_share():
+    print("an offset of 1.367 mV over a plate gain from 1.0 to 0.5 and back bows by one LSB")
+    sampler = [(1.05, 0.0, 1.0), (1.70, 0.0, 0.5), (2.35, 0.0, 1.0)]
+    _, _, sampler_share = model.inl_shares(parameters(sampler=sampler, offset_mv=1.3671875))
+    assert sampler_share > 0.9
+
+
+def test_noise_at_is_input_referred():
+    print("the summed deviation at both crossings is twice the input-referred noise")
+    table = [(1.0, model_run.ramp_noise.CrossingNoise(0.6, 0.3, 0.8)),
+             (2.4, model_run.ramp_noise.CrossingNoise(0.4, 0.3, 0.6))]
+    total, current, integrator = model.noise_at({"ramp_noise": table}, 1.7)
+    assert total == pytest.approx(0.35)
+    assert current == pytest.approx(0.25)
+    assert integrator == pytest.approx(0.15)
+
+
 def test_trip_level_above_vcm_lengthens_the_fall_delay():
     print("an offset of 0.546875 mV moves each crossing by 1 ns")
     names = {}
-    for level in model.DELAY_LEVELS:
-        tag = model.delay_tag(level)
+    for level in model_run.DELAY_LEVELS:
+        tag = model_run.delay_tag(level)
         names[f"cmp_delay_fall_{tag}_ns"] = 12.0
         names[f"cmp_delay_rise_{tag}_ns"] = 11.0
-    delays = model.trip_delays(names, 0.546875)
+    delays = model_run.trip_delays(names, 0.546875)
     for level, fall, rise in delays:
         assert fall == pytest.approx(13.0)
         assert rise == pytest.approx(10.0)
