@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure  # noqa: E402
 import model_run  # noqa: E402
-from simulation import deck_text, environment, ramp_run, search_trim, set_param, simulate  # noqa: E402
+from simulation import deck_text, environment, ramp_run, search_trim, set_param, simulate, simulate_all  # noqa: E402
 
 CONV5_LEVELS = [1.05, 1.40, 1.70, 2.00, 2.35]
 CONV3_LEVELS = [1.05, 1.70, 2.35]
@@ -18,26 +18,36 @@ OFFSET_TRIM_CODE = 26
 CONVERSION_FIGURES = ["count", "code", "valid", "over", "under"]
 
 
-def convert(level, trim_code):
-    body = set_param(deck_text("bench/conversion.sp"), "trim_code", trim_code)
-    body = set_param(body, "vin_level", level)
-    tag = f"{level:.2f}".replace(".", "v")
-    figures = simulate(f"convert_{tag}", body, CONVERSION_FIGURES)
-    if figures["valid"] != 1:
-        sys.exit(f"convert: the conversion of {level} V ended without valid")
-    expected = measure.count_to_code(figures["count"])
-    if not figures["over"] and not figures["under"] and expected != figures["code"]:
-        sys.exit(f"convert: code {figures['code']:.0f} does not match count {figures['count']:.0f}")
-    print(f"code_{tag} = {figures['code']:.0f}")
-    print(f"count_{tag} = {figures['count']:.0f}")
-    print(f"error_{tag}_lsb = {figures['code'] - measure.ideal_code(level):.3f}")
-    return int(figures["code"]), int(figures["count"])
+def convert_all(levels, trim_code):
+    """Codes and counts of one-conversion runs at the levels, side by side."""
+    runs = []
+    for level in levels:
+        body = set_param(deck_text("bench/conversion.sp"), "trim_code", trim_code)
+        body = set_param(body, "vin_level", level)
+        runs.append((f"convert_{level_tag(level)}", body, CONVERSION_FIGURES))
+    results = {}
+    for level, figures in zip(levels, simulate_all(runs)):
+        if figures["valid"] != 1:
+            sys.exit(f"convert: the conversion of {level} V ended without valid")
+        expected = measure.count_to_code(figures["count"])
+        if not figures["over"] and not figures["under"] and expected != figures["code"]:
+            sys.exit(f"convert: code {figures['code']:.0f} does not match count {figures['count']:.0f}")
+        tag = level_tag(level)
+        print(f"code_{tag} = {figures['code']:.0f}")
+        print(f"count_{tag} = {figures['count']:.0f}")
+        print(f"error_{tag}_lsb = {figures['code'] - measure.ideal_code(level):.3f}")
+        results[level] = (int(figures["code"]), int(figures["count"]))
+    return results
+
+
+def level_tag(level):
+    return f"{level:.2f}".replace(".", "v")
 
 
 def conversions(levels):
     """Codes and counts of one-conversion runs at the levels, after the trim search."""
     trim_code = search_trim()
-    results = {level: convert(level, trim_code) for level in levels}
+    results = convert_all(levels, trim_code)
     worst, signed, level = measure.worst_error(levels, [results[level][0] for level in levels])
     print(f"max_error_lsb = {worst:.3f}")
     print(f"worst_level_v = {level:.2f}")
@@ -103,10 +113,8 @@ def overrange():
     count, (count - 128) / 2, rather than by the clipped code.
     """
     trim_code = search_trim()
-    values = {}
-    for level in (1.05, 2.35, 2.40):
-        _, count = convert(level, trim_code)
-        values[level] = (count - measure.COUNT_OFFSET) / 2
+    results = convert_all((1.05, 2.35, 2.40), trim_code)
+    values = {level: (count - measure.COUNT_OFFSET) / 2 for level, (_, count) in results.items()}
     line = values[1.05] + (values[2.35] - values[1.05]) * (2.40 - 1.05) / (2.35 - 1.05)
     print(f"dev_2v40_lsb = {abs(values[2.40] - line):.3f}")
     body = set_param(set_param(deck_text("bench/conversion.sp"), "trim_code", trim_code), "vin_level", 2.48)
@@ -118,14 +126,17 @@ def overrange():
 def frames():
     """Two frames without reset in both orders; each second code against a lone conversion."""
     trim_code = search_trim()
-    lone = {level: convert(level, trim_code)[0] for level in FRAME_LEVELS}
+    lone = {level: code for level, (code, _) in convert_all(FRAME_LEVELS, trim_code).items()}
     names = [f"{frame}_{figure}" for frame in ("first", "second") for figure in CONVERSION_FIGURES]
-    worst = 0.0
-    for first, second in (FRAME_LEVELS, FRAME_LEVELS[::-1]):
+    orders = (FRAME_LEVELS, FRAME_LEVELS[::-1])
+    runs = []
+    for first, second in orders:
         body = set_param(deck_text("bench/frames.sp"), "trim_code", trim_code)
         body = set_param(set_param(body, "vin_first", first), "vin_second", second)
-        tag = f"{first:.2f}_{second:.2f}".replace(".", "v")
-        figures = simulate(f"frames_{tag}", body, names)
+        runs.append((f"frames_{level_tag(first)}_{level_tag(second)}", body, names))
+    worst = 0.0
+    for (first, second), (name, _, _), figures in zip(orders, runs, simulate_all(runs)):
+        tag = name[len("frames_"):]
         for frame in ("first", "second"):
             if figures[f"{frame}_valid"] != 1:
                 sys.exit(f"convert: the {frame} frame of {tag} ended without valid")

@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "scripts"))
 import measure  # noqa: E402
@@ -70,6 +71,13 @@ def simulate(name, body, names, at_trim=False, optional=()):
         return measure.read_figures(log, names, optional)
     except measure.MeasureError as error:
         sys.exit(f"bench: {name}: {error}; see {folder}/run.log")
+
+
+def simulate_all(runs):
+    """Figures of several decks, each run as its own ngspice process in its own folder, in order."""
+    with ThreadPoolExecutor(max_workers=len(runs)) as pool:
+        futures = [pool.submit(simulate, name, body, names) for name, body, names in runs]
+        return [future.result() for future in futures]
 
 
 def set_param(text, name, value):
