@@ -49,22 +49,27 @@ def trip_delays(comparator, offset_mv):
     return delays
 
 
-def sampler_table(prefix):
-    """Pedestal and plate gain of the sampler deck at each level of the comparator's table."""
-    table = []
-    for level in DELAY_LEVELS:
-        body = simulation.set_param(simulation.deck_text("bench/sampler.sp"), "vin_level", level)
-        figures = simulation.simulate(f"{prefix}_sampler_{delay_tag(level)}", body, ["sampler_offset_mv", "plate_gain"])
-        table.append((level, -figures["sampler_offset_mv"], figures["plate_gain"]))
-    return table
+def sampler_runs(prefix):
+    """The sampler deck at each level of the comparator's table."""
+    return [(f"{prefix}_sampler_{delay_tag(level)}",
+             simulation.set_param(simulation.deck_text("bench/sampler.sp"), "vin_level", level),
+             ["sampler_offset_mv", "plate_gain"]) for level in DELAY_LEVELS]
 
 
-def ramp_noise_table(prefix, trim_code, ramp_table, ramp, bandwidth_mhz):
-    """rms of the ramp's summed deviations at both crossings of each level, from the noise deck."""
-    name = f"{prefix}_ramp_noise"
+def sampler_table(results):
+    """Pedestal and plate gain at each level of the comparator's table, from sampler_runs."""
+    return [(level, -figures["sampler_offset_mv"], figures["plate_gain"]) for level, figures in zip(DELAY_LEVELS, results)]
+
+
+def ramp_noise_run(prefix, trim_code):
+    """The noise deck of the ramp blocks at the trim code."""
     body = simulation.set_param(simulation.deck_text("bench/ramp_noise.sp"), "trim_code", trim_code)
-    currents = simulation.simulate(name, body, ["source_ua", "sink_ua", "noise_points"])
-    folder = os.path.join(simulation.environment("SIGNOFF_DIR"), name)
+    return (f"{prefix}_ramp_noise", body, ["source_ua", "sink_ua", "noise_points"])
+
+
+def ramp_noise_table(prefix, currents, ramp_table, ramp, bandwidth_mhz):
+    """rms of the ramp's summed deviations at both crossings of each level, from the noise deck."""
+    folder = os.path.join(simulation.environment("SIGNOFF_DIR"), f"{prefix}_ramp_noise")
     try:
         densities = [ramp_noise.read_density(os.path.join(folder, f"noise_{part}.txt"))
                      for part in ("source", "sink", "integrator")]
@@ -81,13 +86,14 @@ def ramp_noise_table(prefix, trim_code, ramp_table, ramp, bandwidth_mhz):
 
 def block_parameters(trim_code, prefix="model"):
     """Model parameters from the block decks at the corner, with the ramp at trim_code."""
-    ramp = simulation.ramp_run(f"{prefix}_ramp", trim_code,
-                               names=["start_v", "vertex_v", "rise_top_v", "fall_slope_mv_us", "rise_slope_mv_us"],
-                               optional=ramp_names())
+    # Every block deck runs side by side
     delay_names = [f"cmp_delay_{edge}_{delay_tag(level)}_ns" for level in DELAY_LEVELS for edge in ("fall", "rise")]
-    comparator = simulation.simulate(f"{prefix}_comparator", simulation.deck_text("bench/comparator.sp"), delay_names)
-    noise = simulation.simulate(f"{prefix}_noise", simulation.deck_text("bench/comp_noise.sp"),
-                                ["trip_offset_mv", "noise_mv", "bandwidth_mhz"])
+    runs = [(f"{prefix}_ramp", simulation.ramp_body(trim_code),
+             ["start_v", "vertex_v", "rise_top_v", "fall_slope_mv_us", "rise_slope_mv_us"], False, ramp_names()),
+            (f"{prefix}_comparator", simulation.deck_text("bench/comparator.sp"), delay_names),
+            (f"{prefix}_noise", simulation.deck_text("bench/comp_noise.sp"), ["trip_offset_mv", "noise_mv", "bandwidth_mhz"]),
+            ramp_noise_run(prefix, trim_code)] + sampler_runs(prefix)
+    ramp, comparator, noise, currents, *samplers = simulation.simulate_all(runs)
 
     offset_mv = noise["trip_offset_mv"]
     delays = trip_delays(comparator, offset_mv)
@@ -111,8 +117,8 @@ def block_parameters(trim_code, prefix="model"):
         "comparator_bandwidth_mhz": noise["bandwidth_mhz"],
         "ramp": table,
         "delay": delays,
-        "sampler": sampler_table(prefix),
-        "ramp_noise": ramp_noise_table(prefix, trim_code, table, ramp, noise["bandwidth_mhz"]),
+        "sampler": sampler_table(samplers),
+        "ramp_noise": ramp_noise_table(prefix, currents, table, ramp, noise["bandwidth_mhz"]),
     }
 
 

@@ -74,9 +74,12 @@ def simulate(name, body, names, at_trim=False, optional=()):
 
 
 def simulate_all(runs):
-    """Figures of several decks, each run as its own ngspice process in its own folder, in order."""
+    """Figures of several decks, each run as its own ngspice process in its own folder, in order.
+
+    Each run is the tuple of simulate's arguments.
+    """
     with ThreadPoolExecutor(max_workers=len(runs)) as pool:
-        futures = [pool.submit(simulate, name, body, names) for name, body, names in runs]
+        futures = [pool.submit(simulate, *run) for run in runs]
         return [future.result() for future in futures]
 
 
@@ -88,9 +91,12 @@ def set_param(text, name, value):
     return pattern.sub(f".param {name} = {value}", text)
 
 
+def ramp_body(trim_code):
+    return set_param(deck_text("bench/ramp.sp"), "trim_code", trim_code)
+
+
 def ramp_run(name, trim_code, at_trim=False, names=RAMP_FIGURES, optional=()):
-    body = set_param(deck_text("bench/ramp.sp"), "trim_code", trim_code)
-    return simulate(name, body, names, at_trim, optional)
+    return simulate(name, ramp_body(trim_code), names, at_trim, optional)
 
 
 def search_trim():

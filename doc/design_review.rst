@@ -181,3 +181,65 @@ read against every bench that reads the result.
      - medium
      - The model bench finds the converter's range in a coarse sweep first.
      - planted fault ramp_source_no_idle_path, caught by the inl row at every corner.
+
+Review of the signed-off converter
+----------------------------------
+
+Once the converter was signed off with ramp_core drawn, its netlists, benches, model, layout script
+and datasheet were read, and the model and the transistors were rerun at input levels and operating
+points that no bench of the project uses. The sampler, the comparator and ramp_source were drawn and
+extracted in the same round, so every run below holds all four drawn blocks extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV5
+     - The model took the sampler's pedestal and plate gain at 1.70 V and held them over the
+       range, while the transmission gate's charge and the top plate's parasitic divider change
+       with the held level. Near the bottom of the range, at hot, low-supply points that no bench
+       uses, the model read a code above the transistors, and model_agree sat at its limit of
+       1 LSB at three corners.
+     - medium
+     - The sampler deck runs at 1.05 V, 1.70 V and 2.35 V, the levels of the comparator's table,
+       and the model interpolates the pedestal and plate gain between them.
+     - model_agree and model_agree_counts (conv3) at every corner; the model bench prints the
+       table (pedestal_*, plate_gain_*) and the sampler's INL share (inl_sampler_share_lsb).
+       @RV5@
+   * - RV6
+     - The noise budget gave the ramp 0.1 mV marked "not modelled" and the sampler's INL share
+       "not measured", so part of the SNDR's distance from the ideal could not be assigned.
+     - medium
+     - .noise of ramp_source, vtoi, bias and ramp_core (``bench/ramp_noise.sp``), weighted over
+       the fall and the rise by ``scripts/ramp_noise.py`` and drawn by the model at each rise
+       crossing, labelled as estimated from .noise; the sampler's share from RV5's table.
+     - the model bench prints ramp_noise_mv with its sources and integrator parts at every
+       corner; tests of the weighting (white current noise before the fall crossing counted
+       twice, source and sink not swapped, slow integrator noise cancelled by the reset sample,
+       bad density files). @RV6@
+   * - RV7
+     - model_agree compared clipped codes, so a model error of 0.1 LSB could read 1 LSB and one
+       of 0.9 LSB could read 0.
+     - low
+     - conv3 also compares the unclipped counts, two a LSB, and prints the largest difference in
+       LSB (model_error_counts_lsb).
+     - project row model_agree_counts at 0.5 LSB, every corner; tests of the difference in both
+       orders, of a half-LSB difference that the codes hide, and of bad input. @RV7@
+   * - RV8
+     - ``bench/convert.py`` imported ``bench/model.py`` for conv3's agreement and the reverse for
+       the simulation helpers, and the model package spent two thirds of its lines on reading
+       its parameter file.
+     - low
+     - The simulation helpers sit in ``bench/simulation.py`` and the model's block runs in
+       ``bench/model_run.py``, which both benches import; the parameter reading sits in
+       ``model/model_params_pkg.sv``, and ``model/lysramp_model_pkg.sv`` holds the equations.
+     - the imports of bench/ read on 2026-12-24: convert.py and model.py import model_run.py and
+       simulation.py, model_run.py imports simulation.py, and no two files import each other;
+       the model and controller testbenches build from both packages (logic_bench, 0 failures
+       of 88 checks in CI).
+

@@ -4,10 +4,18 @@ LAYOUT_BLOCKS := ramp_core sampler comparator ramp_source
 LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 LAYOUT_PNG := $(LAYOUT_GDS:build/gds/%.gds=doc/%_layout.png)
 
-layout: $(LAYOUT_GDS)
+# The converter simulates each drawn block from Magic's extraction with each transistor's
+# fingers merged into one device, which signoff checks against the schematic
+LAYOUT_EXTRACTED := $(LAYOUT_BLOCKS:%=build/extracted/%.merged.spice)
+
+layout: $(LAYOUT_GDS) $(LAYOUT_EXTRACTED)
 
 build/gds/%.gds: layout/%.py layout/draw.py mk/layout.mk
 	$(PYTHON) layout/$*.py --out $@
+
+build/extracted/%.merged.spice: build/gds/%.gds cells/%.spice signoff/%.toml scripts/merge_fingers.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --out $@
 
 # The sign-off of the drawn blocks reads their GDS
 signoff: layout

@@ -78,7 +78,7 @@ Run the tests and the whole sign-off:
 
     make check
 
-`make tables` builds the gm/ID and delay tables in `build/tables/` from which the devices are sized, `make rtl` builds the controller's d_cosim library, and `make model` builds the real-number model's testbenches under Verilator. `make flow` takes the controller through the stock OpenROAD flow into `build/flow/`, and `make plots` redraws the datasheet's plots in `doc/plots/` from a model run and a conversion at tt. `make layout` draws ramp_core into `build/gds/ramp_core.gds`, `make layout_plot` redraws its picture in `doc/`, and `make rules` measures LU.b and the wide-line spacing rules on it.
+`make tables` builds the gm/ID and delay tables in `build/tables/` from which the devices are sized, `make rtl` builds the controller's d_cosim library, and `make model` builds the real-number model's testbenches under Verilator. `make flow` takes the controller through the stock OpenROAD flow into `build/flow/`, and `make plots` redraws the datasheet's plots in `doc/plots/` from a model run and a conversion at tt. `make layout` draws the four drawn blocks, ramp_core, the sampler, the comparator and ramp_source, into `build/gds/`, `make layout_plot` redraws their pictures in `doc/`, and `make rules` measures LU.b and the wide-line spacing rules on each.
 
 Three longer runs stay outside CI, and their results are recorded in `doc/design_notes.md`:
 
@@ -110,10 +110,10 @@ The count is N = 128 + 2 x code. The controller sets under below code 0 and over
 | cells/ | one subcircuit per block, and the analog top `lysramp.spice` |
 | rtl/ | controller and its d_cosim wrapper |
 | model/ | the SystemVerilog real-number model, one module a file |
-| bench/ | ngspice decks, the model's and the controller's testbenches, and the command benches `convert.py`, `model.py`, `logic_tb.py` and `logic_reset.py` |
+| bench/ | ngspice decks, the model's and the controller's testbenches, the command benches `convert.py`, `model.py`, `logic_tb.py` and `logic_reset.py`, and the modules they share, `simulation.py` and `model_run.py` |
 | flow/ | the controller's OpenROAD configuration and the `logic_flow` command bench |
 | scripts/ | gm/ID tables, the conversion measures, INL, DNL and SNDR, and the datasheet plots |
-| signoff/ | sign-off configuration, locked limits and the pending list |
+| signoff/ | the converter's sign-off configuration with its locked limits, one configuration a drawn block with their shared part in `signoff/drawn/`, and the pending list |
 | tests/ | pytest tests, test cases, RTL testbenches and planted faults |
-| layout/ | ramp_core's layout script, its plot script and the script that measures LU.b and the wide-line spacing rules |
-| doc/ | datasheet, design review, design notes, plots and the picture of ramp_core's layout |
+| layout/ | one script a drawn block, the drawing primitives that they import (`draw.py`), the plot script and the script that measures LU.b and the wide-line spacing rules |
+| doc/ | datasheet, design review, design notes, plots and the pictures of the four drawn blocks |

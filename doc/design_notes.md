@@ -16,7 +16,8 @@ The schematic instances leave as, ad, ps and pd at zero, and the kit's sg13_hv_n
 - The comparator's rise and fall crossing delays were 26.8 ns apart, about 7 mV of offset. The gain stage's fixed-current sink lost current through channel-length modulation in the tail, bleed and sink devices. The sink is now mirrored from the other preamplifier side, and the first inverter trips near the mirror diode voltage.
 - The delays were then still 4 ns apart, because the gain node swung 1.0 V on one edge and 2.3 V on the other. Two 4 um clamp diodes on the gain node bring both edges to the same swing. Clamps of 20 um overshot to -3 ns.
 - The comparator's mismatch sigma was 3.0 mV with a 32 um2 input pair and 6 um2 loads. The pair is now 48u/1.5u and the loads 12u/2u, which gives 1.1 mV over 10 samples. The delays grew from about 9 ns to 12 to 14 ns.
-- The rise and fall delays still differ by 3.1 ns at fast_cold, against a target of 2 ns. Slow and fast corners skew in opposite directions, so no uniform shift removes it. The difference enters the offset row through the comparator's share, about 0.85 mV there, and stays open.
+- The rise and fall delays still differed by 3.1 ns at fast_cold (3.69 ns at fast_hot_low in the crossings), against the 2 ns of the row comparator_delay_match. Slow and fast corners skewed in opposite directions, so no uniform shift removed it: the two clamps to vssa drew current from the gain node where their threshold fell, at the hot and fast corners, and the first inverter's trip level moved with the corner against the gain stage's balance point. In the third attempt, which stands, one 8u/0.45u clamp runs from the gain node to the mirror diode and carries current only a diode drop above the balance, and the first inverter is a copy of the gain stage, a 1/12 copy of the mirror diode loaded by 1/24 copies of xmg_p and xmg_r, so that it trips where the gain stage balances at every corner. Its loads are drawn 1.25 times wider, which puts the trip just above the balance and evens out the two delays. On the schematic the difference fell to at most 0.99 ns at the four locked corners and the three crossing corners, and the crossing delays grew from 12 to 14 ns to 19.7 to 25.3 ns, under the 30 ns row of the comparator's own configuration.
+- On the extracted comparator the difference first came out 0.5 to 0.6 ns larger than on the schematic, from 9 fF of wiring on the gain node. The copy's loads were cut from 0.65u to 0.625u (1.25 times 1/24 of xmg_p).
 - level_up fell in 2.53 ns at slow_cold with a weak input inverter. The input inverter is now 2u/6u and the pull-ups 0.7u/1u, which gives at most 1.85 ns at every corner and at vdda from 3.0 V to 3.6 V with the corner's vddd. The pull-downs are 5.3 times stronger than the pull-ups at ss, -40 C and 1.8 V drain, and that is enough to switch fully at vdda 3.6 V with vddd 1.08 V.
 - The sampler settled in 41 ns at slow_cold, because the 2u reset switch is in series with the input gate while tracking. A 4u switch with 2u dummies gives 32 ns. An 8u switch gave 26 ns but -1.5 mV of sampler offset.
 
@@ -51,7 +52,7 @@ The worst corner is now slow_hot at +7.49 mV, inside the offset budget of 11.3 m
 
 ## Layout of ramp_core
 
-ramp_core is drawn by `layout/ramp_core.py` (`make layout`). The transistors and the nulling resistor come from the kit's Magic generators in one batch run, and the MIM capacitors, ties, wires and labels are drawn in gdstk. The block is 143.65 um by 92.95 um (13352 um2). Cf's 16 units sit in a 6 by 6 array at 15.6 um pitch inside a ring of 20 dummy units whose plates are tied to vssa. The input pair is common-centroid on one diffusion (A B B A), and the PMOS mirror is interdigitated the same way.
+ramp_core is drawn by `layout/ramp_core.py` (`make layout` draws all four blocks). The transistors and the nulling resistor come from the kit's Magic generators in one batch run, and the MIM capacitors, ties, wires and labels are drawn in gdstk. The block is 143.65 um by 92.95 um (13352 um2). Cf's 16 units sit in a 6 by 6 array at 15.6 um pitch inside a ring of 20 dummy units whose plates are tied to vssa. The input pair is common-centroid on one diffusion (A B B A), and the PMOS mirror is interdigitated the same way.
 
 - The first device cell of each Magic batch run came out empty ("Box tool must be present"). Each cell now sets a box before `gencell`.
 - Magic's cap_cmim generator clamps the side at 30 um, so the 35.5 um Miller capacitor came out too small. Every MIM capacitor is drawn in gdstk instead (MIM, a Metal5 plate 0.6 um larger, TopMetal1 0.2 um inside and Vmim cuts at 1.26 um pitch).
@@ -66,6 +67,38 @@ ramp_core is drawn by `layout/ramp_core.py` (`make layout`). The transistors and
 `signoff run signoff/ramp_core.toml` (2026-12-24) extracts 283.38 fF of wiring capacitance (ramp_core.wiring_fF), of which 27.8 fF lies between sum and plate in parallel with Cf and 29.9 fF from sum to vssa. Cf is 16 units of 285.6 fF, and the ramp bench's slope at fast_cold fell by 0.65% against the schematic core, which the trim takes. The integrator's phase margin on the extracted core with its real load is 72.76 deg at its worst corner (core_pm), against 55.
 
 The rule script `layout/rule_check.py` measures LU.b and the wide-line spacing rules itself. On two pairs of Metal2 lines (11 um wide at 0.5 um, and 0.5 um wide at 0.23 um) the kit's KLayout deck reported nothing, because its wide-line checks compare the metal with a wide-only copy of itself, and the overlap hides any gap where both lines are wide. The script measures across each wide edge, so it reports both. The script reads a substrate tie as contacted p+ Activ outside NWell, which is stricter than the rule document.
+
+## Drawing primitives
+
+Every block script under layout/ imports `layout/draw.py`, which holds the primitives: rectangles on the 5 nm grid, wires, vias, ties, pins, a MIM capacitor and a kit device placed from Magic's generators with its diffusion strips and gate straps. Before the module, ramp_core's script defined them itself. Its GDS from the old script and from the script on the module were compared with KLayout's XOR on every layer (2026-12-24, one run): no difference on any layer, and the same labels and cell names. The sampler, comparator and ramp_source scripts then added three primitives (a strip shorted to its gate strap, a strip extended to a level, a stub from a strip), and the XOR of all four GDS before and after that merge again showed no difference.
+
+## Layout of the sampler
+
+The sampler (`layout/sampler.py`) is 47.20 um by 49.10 um (2317.5 um2). Cs is one cap_cmim above the switches. Each transmission gate's NMOS and PMOS sit side by side, and the top-plate reset switch lies between its half-size dummies on one diffusion row. A vssa wall in Metal3 to Metal5 runs between the bottom plate's wiring and everything on topp, and topp leaves the top plate in TopMetal1 over the wall, so it never runs beside the ramp or the input. The extraction holds 53.85 fF of wiring (sampler.wiring_fF, `signoff run signoff/sampler.toml`, 2026-12-24).
+
+- The first drawing ran topb, the reset dummies' gate, along their gate straps, where it coupled 0.18 fF into topp against 0.08 fF from top. The pedestal read -0.15 mV at tt against -0.09 mV on the schematic. topb now joins the dummies 1 um below their straps.
+
+The row sampler_pedestal measures the sampler alone at 1.70 V: the phases switch at vdda through 1 kOhm, and topp drives one kit device of the comparator's input size (48u/1.5u, 12 fingers, biased at half the tail current). It reads -0.141 mV (tt), -0.069 mV (slow_cold), -0.064 mV (slow_hot) and -0.346 mV (fast_cold) on the extracted layout, within the 1 mV share of the offset budget (`signoff run signoff/sampler.toml`, 2026-12-24).
+
+## Layout of the comparator
+
+The comparator (`layout/comparator.py`) is 90.00 um by 23.80 um (2142 um2). The input pair is common-centroid on one diffusion (A B B A A B B A A B B A) between dummies at the row ends, the loads, the gain stage's PMOS and its sink are interdigitated (A B B A A B), and the gain stage, the first stage's copy and the output inverter sit in a column beside out. inp and inn come in as two Metal3 lines of equal length, either side of the pair's centre. The extraction holds 139.07 fF of wiring.
+
+- The extraction moved the delay difference by 0.5 to 0.6 ns against the schematic, from 9 fF on the gain node (see Front end).
+
+The row comparator_delay reads 22.62 ns (tt), 21.79 ns (slow_cold), 25.32 ns (slow_hot) and 21.11 ns (fast_cold) on the extracted layout, loaded by level_down's input devices, against 30 ns (`signoff run signoff/comparator.toml`, 2026-12-24).
+
+## Layout of ramp_source
+
+ramp_source (`layout/ramp_source.py`) is 111.96 um by 76.60 um (8576 um2). The PMOS reference leg, the PMOS source and the NMOS sink are stacks of fingers, each level common-centroid (A B B A) between dummies, with the reference leg at the centre of its level, so that up and down share one gradient. Each finger of a level has its own diffusion and column. The cascodes sit in rows above and below their stacks, and the steering switches at the right edge beside the outputs. The extraction holds 446.62 fF of wiring, of which 162.6 fF lies on the PMOS gate line and 152.4 fF on the NMOS diode line.
+
+- The first LVS found 52 nets against 34, because the two columns of each stack were joined only at its ends. The columns are now joined in Metal3 between every pair of levels, as the schematic's shared nodes are.
+- DRC found M1.d on the steering switches' gate pads, which Magic draws under the Metal1 area rule, the unused ones too. Every switch gate pad is widened.
+- The first currents bench read i(vsum) as the current out of sum, so the source's current came out negative and the difference meaningless. i(vsum) is the current that the block drives into sum.
+
+The row ramp_updown, the source against the sink without mismatch with sum at 1.5 V, reads -0.00095% (tt), -0.00090% (slow_cold), -0.00062% (slow_hot) and -0.00123% (fast_cold) on the extracted layout, against 0.1% (`signoff run signoff/ramp_source.toml`, 2026-12-24).
+
+With the extracted ramp_source, the frame decks' reset release at 7 us came too early: the startup deck with a 100 ns supply edge and a 0.02% band (a scratch copy of its run at slow_hot, 2026-12-24) put both currents inside the band only 8.50 us after the start at slow_hot. The clock now starts at 9 us in the conversion, frames and power decks. The startup row, from vdda at 90%, reads 5.48 us at slow_hot on the extracted blocks (`signoff sim signoff/lysramp.toml startup --corner slow_hot`, 2026-12-24).
 
 ## Whole converter
 
@@ -91,7 +124,7 @@ The rule script `layout/rule_check.py` measures LU.b and the wide-line spacing r
 
 `make crossings` (2026-12-24, after the offset changes, on the schematics with the extracted ramp_core) runs each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) from `bench/crossings.toml`, which includes the sign-off configuration and adds three corners: ff at 3.0 V and 125 C (fast_hot_low, vddd 1.08 V), ss with bcs passives and ff with wcs passives (slow_bcs and fast_wcs, both at 3.3 V and 27 C). Every block worked and every row that these benches carry was met. The worst figures were an integrator phase margin of 69.96 deg, a V-to-I margin of 87.42 deg and a start-up of 4.57 us (all fast_hot_low; the start-up bench was rerun there alone after its levels were made to rise with the supplies, see Whole converter), a level shifter delay of 1.43 ns (slow_bcs, 3.0 V) and comparator noise of 0.068 mV (fast_hot_low, estimated from .noise). The ramp slope at code 26 spans 451.5 mV/us (fast_wcs) to 683.6 mV/us (slow_bcs), and the start level lies 1.3 to 3.3 mV low. A first run of the same benches on 2026-12-23, from a scratch configuration before the offset changes, gave 69.6 deg, 87.4 deg and 7.89 us for the first three.
 
-The comparator's rise and fall crossing delays differ by 3.69 ns at fast_hot_low, 2.74 ns at fast_wcs and 0.42 ns at slow_bcs, against the 2 ns target. Each crossing delay stays within 0.03 ns between the 1.05 V and 2.35 V histories there, so the deviation at 1.70 V is not affected, and the difference enters the offset through the comparator's share. It is listed as open.
+In that run the comparator's rise and fall crossing delays differed by 3.69 ns at fast_hot_low, 2.74 ns at fast_wcs and 0.42 ns at slow_bcs, against the 2 ns target. With the comparator's third attempt (see Front end), drawn and extracted, the comparator bench alone at the three crossing corners (`signoff sim bench/crossings.toml comparator --corner fast_hot_low,slow_bcs,fast_wcs -j 3`, 2026-12-24) reads 1.68 ns (fast_hot_low), 0.02 ns (slow_bcs) and 0.57 ns (fast_wcs), and each crossing delay changes by at most 0.0012 ns between the 1.05 V and 2.35 V histories. The other benches of `make crossings` were not rerun on the extracted blocks.
 
 ## Real-number model
 
@@ -101,6 +134,10 @@ The model (model/, built by `make model` under Verilator) reads its parameters f
 - The model read 1 LSB above the transistors at every corner and 2 LSB at slow_hot (tt: 35, 511 and 988 against 34, 510 and 987). Both ramp crossings of 1.70 V in the conversion at tt lay 3.5 ns inside those of the ramp deck, because the whole ramp sat 1.9 mV higher. The ramp deck drove vstart through 1 kOhm and the frame through 50 Ohm, and the start switch's channel charge divides between the output plate and vstart by their impedances. With vcm and vstart at 50 Ohm in the ramp deck the largest difference is 1 LSB (tt, slow_hot, fast_cold) and 0 at slow_cold, from the same conv3 runs (2026-12-24). The offset bench uses the same deck, so its ramp share moved too. The offset row now reads -6.36 mV (tt), +5.26 mV (slow_cold), +5.88 mV (slow_hot) and -9.45 mV (fast_cold) in the clean-clone CI run of 2026-12-24, against +6.19, +6.63, +7.49 and -7.44 mV before; the ramp's mean share fell by 1.4 to 2.0 mV at every corner, as a higher start level narrows the pulse.
 - With the planted fault ramp_source_no_idle_path the transfer moved up by 65 LSB, and the first bench's fixed sweep from 0.97 V to 2.43 V never reached code 0, so it stopped without a figure. The bench now finds the converter's range in a coarse noiseless sweep from 0.70 V to 2.70 V and sweeps 8 LSB beyond each end. The fault then reads an INL of 14.5 to 15.6 LSB and an SNDR of 26 to 28 dB (slow_cold and fast_cold).
 - The model's INL is 0.13 to 0.16 LSB at tt and fast_cold and 0.38 to 0.39 LSB at slow_cold and slow_hot, although the ramp's shape alone gives under 0.01 LSB and the delays' change with level under 0.003 LSB (inl_ramp_share_lsb and inl_comparator_share_lsb). The rest is noise on the transitions and the pulse centre's drift against the sample clock. The centre moves with the level when the fall and rise slopes differ, and a shift of half a sample moves a transition by half a LSB. The slow corners have the larger slope difference.
+
+- The model took the sampler's pedestal and plate gain at 1.70 V only and held them over the range, and read a code above the transistors near the bottom of the range at hot, low-supply points. The sampler deck now runs at 1.05 V, 1.70 V and 2.35 V, the levels of the comparator's table, and the model interpolates between them. At tt the pedestal is 0.163, 0.161 and 0.175 mV and the plate gain 0.923, 0.938 and 0.914, and the sampler's INL share (inl_sampler_share_lsb) is 0.013 LSB (`signoff sim signoff/lysramp.toml model --corner tt`, 2026-12-24).
+- The ramp's noise is estimated from .noise (`bench/ramp_noise.sp`, weighted by `scripts/ramp_noise.py`): the source's and the sink's current densities into sum held at vcm, and the integrator's output density with the sources idle. The source's noise counts twice from dn to the fall crossing and once to the vertex, the sink's once from the vertex to the rise crossing, and the integrator's output is sampled at both crossings against its level when its reset opened. The parts are summed as independent, which is pessimistic for the slow noise that source and sink share through the reference. At tt the ramp gives 0.30 mV rms input-referred at 1.70 V (0.36 mV at 1.05 V, 0.27 mV at 2.35 V), 0.299 mV of it from the sources' current noise and 0.034 mV from the integrator, three times the 0.1 mV of the noise budget. The sources' white noise is about 1 pA/rtHz into sum, mostly from the reference's input diode at gm/ID 8 and from the V-to-I converter. With it drawn, the SNDR at tt falls from 60.88 dB to 57.42 dB (same run). The budget's share stays exceeded, and the sndr rows are met; lowering the noise needs a quieter reference leg and V-to-I converter, which is not done here.
+- With the ramp's noise drawn, the fine sweep at 32 points a LSB read a DNL of 0.35 LSB at tt, much of it the sweep's own count of points in each code. The sweep now takes 64 points a LSB and reads 0.28 LSB at tt (same run).
 
 ## Controller timing
 
