@@ -8,7 +8,9 @@ LAYOUT_PNG := $(LAYOUT_GDS:build/gds/%.gds=doc/%_layout.png)
 # fingers merged into one device, which signoff checks against the schematic
 LAYOUT_EXTRACTED := $(LAYOUT_BLOCKS:%=build/extracted/%.merged.spice)
 
-layout: $(LAYOUT_GDS) $(LAYOUT_EXTRACTED)
+layout: $(LAYOUT_GDS)
+
+extracted: $(LAYOUT_EXTRACTED)
 
 build/gds/%.gds: layout/%.py layout/draw.py mk/layout.mk
 	$(PYTHON) layout/$*.py --out $@
@@ -17,12 +19,13 @@ build/extracted/%.merged.spice: build/gds/%.gds cells/%.spice signoff/%.toml scr
 	signoff extract signoff/$*.toml $*
 	$(PYTHON) scripts/merge_fingers.py build/extracted/$*.spice --out $@
 
-# The sign-off of the drawn blocks reads their GDS
-signoff: layout
+# The sign-off of the drawn blocks reads their GDS, and the converter's their merged extractions
+all: extracted
+signoff: layout extracted
 
 layout_plot: $(LAYOUT_PNG)
 
 doc/%_layout.png: build/gds/%.gds layout/plot_layout.py
 	$(PYTHON) layout/plot_layout.py --gds $< --out $@
 
-.PHONY: layout layout_plot
+.PHONY: layout extracted layout_plot

@@ -100,6 +100,15 @@ The row ramp_updown, the source against the sink without mismatch with sum at 1.
 
 With the extracted ramp_source, the frame decks' reset release at 7 us came too early: the startup deck with a 100 ns supply edge and a 0.02% band (a scratch copy of its run at slow_hot, 2026-12-24) put both currents inside the band only 8.50 us after the start at slow_hot. The clock now starts at 9 us in the conversion, frames and power decks. The startup row, from vdda at 90%, reads 5.48 us at slow_hot on the extracted blocks (`signoff sim signoff/lysramp.toml startup --corner slow_hot`, 2026-12-24).
 
+## Simulating the drawn blocks
+
+Magic writes each finger of a drawn transistor as its own instance, so the four extracted blocks held 275 transistor instances against 80 in their schematics, and every transient grew slower. The first clean-clone CI run with all four blocks extracted finger by finger (2026-12-24, 8 cores, two small side runs beside it) took 2122 s for `make check` and about 222 busy CPU-minutes, against the limit of 30 minutes. Every bench that holds the drawn blocks now simulates Magic's extraction with each transistor's fingers merged into one device (`scripts/merge_fingers.py`, run by `make layout` on the output of `signoff extract`): fingers that share gate, bulk, model, length and finger width and join the same two nets become one instance with ng fingers, the total width and the summed junction areas and perimeters, and every wiring capacitor stays. signoff checks the merged netlist against the schematic (LVS) in every run. The four blocks then hold 85 transistors.
+
+- One conversion of 1.70 V at tt (scratch copies of the same deck, 2026-12-24) took 299 CPU-seconds finger by finger and 164 s merged, with the same code and count (510, 1148). The pulse's edges moved by 0.11 ns and 0.13 ns, which is 0.05 LSB of width. conv3 at tt took 533 CPU-seconds merged against 967 finger by finger, with the same codes (`signoff sim signoff/lysramp.toml conv3 --corner tt`).
+- The kit draws a transistor's length and width errors (3 nm each) once an instance and its threshold and mobility errors scaled by the instance's area. Merged, a device's threshold and mobility draws keep their spread, its width error is smaller and its length error larger than finger by finger, by the square root of the finger count. For the comparator's input pair (48u/1.5u, 12 fingers, gm/ID 9) the merged length error gives 0.22 mV of input offset (0.06 mV finger by finger) beside 0.82 mV from the threshold, which is 4% more in quadrature; for ramp_source's long mirrors both errors are smaller still. The offset shares of both runs are in the next section.
+- A conversion bench's levels run side by side, one ngspice process each, and the model bench's seven block decks too, which shortens the longest benches but not the CPU time.
+- The comparator's offset deck ran with a 0.5 ns step limit. Two seeded samples (tt sample 1 and fast_cold sample 7 of the first run) read 4.2973 and -4.8773 mV at 0.5 ns, 4.2976 and -4.8792 mV at 1 ns and 4.2938 and -4.8822 mV at 0.25 ns, so the deck now takes 1 ns, which makes it about 40% shorter.
+
 ## Whole converter
 
 - A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset with the clock stopped until the mirrors have settled (4 us then, 7 us since the mirrors grew; see Offset margin), and the warm-up costs few time steps.
