@@ -210,7 +210,7 @@ extracted in the same round, so every run below holds all four drawn blocks extr
        and the model interpolates the pedestal and plate gain between them.
      - model_agree and model_agree_counts (conv3) at every corner; the model bench prints the
        table (pedestal_*, plate_gain_*) and the sampler's INL share (inl_sampler_share_lsb).
-       @RV5@
+       In CI (2026-12-24) model_agree reads 1, 0, 1 and 1 LSB and the counts differ by at most one count (0.5 LSB) at tt, slow_cold, slow_hot and fast_cold; at 1.05 V the model still reads one count above the transistors at tt and slow_hot. The sampler's INL share is 0.005 to 0.020 LSB.
    * - RV6
      - The noise budget gave the ramp 0.1 mV marked "not modelled" and the sampler's INL share
        "not measured", so part of the SNDR's distance from the ideal could not be assigned.
@@ -221,7 +221,7 @@ extracted in the same round, so every run below holds all four drawn blocks extr
      - the model bench prints ramp_noise_mv with its sources and integrator parts at every
        corner; tests of the weighting (white current noise before the fall crossing counted
        twice, source and sink not swapped, slow integrator noise cancelled by the reset sample,
-       bad density files). @RV6@
+       bad density files). In CI the ramp's noise reads 0.28 to 0.30 mV input-referred at 1.70 V over the four corners, three times its 0.1 mV share, and SNDR 57.41 dB (tt) to 58.92 dB (fast_cold), against 55 dB and the stretch of 57 dB.
    * - RV7
      - model_agree compared clipped codes, so a model error of 0.1 LSB could read 1 LSB and one
        of 0.9 LSB could read 0.
@@ -229,7 +229,7 @@ extracted in the same round, so every run below holds all four drawn blocks extr
      - conv3 also compares the unclipped counts, two a LSB, and prints the largest difference in
        LSB (model_error_counts_lsb).
      - project row model_agree_counts at 0.5 LSB, every corner; tests of the difference in both
-       orders, of a half-LSB difference that the codes hide, and of bad input. @RV7@
+       orders, of a half-LSB difference that the codes hide, and of bad input. In CI it reads 0.5 LSB at tt, slow_hot and fast_cold and 0 at slow_cold, met at its limit.
    * - RV8
      - ``bench/convert.py`` imported ``bench/model.py`` for conv3's agreement and the reverse for
        the simulation helpers, and the model package spent two thirds of its lines on reading

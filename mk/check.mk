@@ -20,7 +20,7 @@ check: test signoff
 CONVERT_OUT := build/signoff/convert
 convert: all
 	@echo "make convert: a trim search of two to four ramp runs (about 15 s each), then one"
-	@echo "transistor conversion of 1.70 V at tt (about 4 minutes on one core)"
+	@echo "transistor conversion of 1.70 V at tt (about 3 minutes on one core)"
 	$(PYTHON) bench/watch.py $(CONVERT_OUT)/spec/conv1/tt -- \
 		signoff sim signoff/lysramp.toml conv1 --corner tt --out $(CONVERT_OUT)
 

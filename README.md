@@ -27,41 +27,54 @@ lysramp is a 10-bit single-slope ADC IP for the housekeeping path of a sensor-co
 
 ## Results
 
-Every figure below comes from `.ci/run` on a clean clone (2026-12-24), which runs `signoff run signoff/lysramp.toml` and `signoff run signoff/ramp_core.toml`. Both ended with SIGNOFF PASS. The blocks are simulated from their schematics with estimated wire loads, except ramp_core, which is drawn (`make layout`) and simulated from its extracted layout wherever a bench holds it; the Netlist column says which. The worst corner of each row is given. The overrange, frames and corner-crossing figures come from the make targets below, named with their dates in the design notes.
+Every figure below comes from `.ci/run` on a clean clone with an empty HOME (2026-12-24, 8 cores), which runs `signoff run` on `signoff/lysramp.toml` and on each drawn block's configuration, `signoff/comparator.toml`, `signoff/ramp_core.toml`, `signoff/ramp_source.toml` and `signoff/sampler.toml`. All five ended with SIGNOFF PASS. Four blocks are drawn (`make layout`): the sampler, the comparator, ramp_source and ramp_core. Every bench that holds one of them simulates it from its extracted layout, Magic's extraction with each transistor's fingers merged into one device (`make extracted`); vtoi, bias, level_up and level_down are simulated from their schematics. The Netlist column says which. The worst corner of each row is given. The overrange, frames and corner-crossing figures come from the make targets below, named with their dates and netlists in the design notes.
 
 | Row | Limit | Figure | Worst corner | Bench | Netlist | Status |
 |---|---|---|---|---|---|---|
-| conv_typical | at most 37 LSB | 2.57 LSB | tt | conv5 | schematics, extracted ramp_core | met |
-| conv_corners | at most 37 LSB | 13.57 LSB | slow_cold | conv3 | schematics, extracted ramp_core | met |
-| dev_1v70 | at most 1.0 LSB | 0.5 LSB | tt | conv3 | schematics, extracted ramp_core | met |
-| gain_error | at most 2.5% | 1.38% | slow_cold | conv3 | schematics, extracted ramp_core | met |
-| offset | within +/-15 mV (mean and 3 sigma of 30 samples) | -9.45 mV | fast_cold | offset | schematics, extracted ramp_core | met |
-| int_pm | at least 55 deg | 72.9 deg | slow_hot | int_loop | schematics, extracted ramp_core | met |
-| vtoi_pm | at least 55 deg | 94.4 deg | slow_hot | vtoi_loop | schematics | met |
-| startup | at most 10 us | 5.22 us | slow_hot | startup | schematics, extracted ramp_core | met |
-| power | at most 3.6 mW | 1.65 mW | tt | power | schematics, extracted ramp_core | met |
-| comp_noise (stretch, estimated from .noise) | at most 0.4 mV rms | 0.041 mV | slow_hot | comp_noise | schematic | met |
-| inl | at most 1.0 LSB | 0.38 LSB | slow_hot | model | model, parameters from the schematics with the extracted ramp_core | met |
-| dnl | at most 0.5 LSB | 0.13 LSB | slow_hot | model | model | met |
-| sndr, sndr_stretch (noise estimated from .noise) | at least 55 dB, 57 dB | 60.33 dB | slow_hot | model | model | met |
-| model_agree | at most 1 LSB | 1 LSB | tt, slow_hot, fast_cold | conv3 | model against schematics with the extracted ramp_core | met |
+| conv_typical | at most 37 LSB | 3.57 LSB | tt | conv5 | four drawn blocks extracted, the rest schematics | met |
+| conv_corners | at most 37 LSB | 13.57 LSB | slow_cold | conv3 | four drawn blocks extracted | met |
+| dev_1v70 | at most 1.0 LSB | 0.5 LSB | slow_cold, fast_cold | conv3 | four drawn blocks extracted | met |
+| gain_error | at most 2.5% | 1.28% | slow_cold | conv3 | four drawn blocks extracted | met |
+| offset | within +/-15 mV (mean and 3 sigma of 30 samples) | -10.07 mV | fast_cold | offset | extracted sampler, comparator, ramp_source and ramp_core | met |
+| int_pm | at least 55 deg | 72.9 deg | slow_hot | int_loop | extracted ramp_core, ramp_source, sampler and comparator | met |
+| vtoi_pm | at least 55 deg | 94.4 deg | slow_hot | vtoi_loop | vtoi and bias schematics, extracted ramp_source as load | met |
+| startup | at most 10 us | 5.47 us | slow_hot | startup | extracted ramp_source, ramp_core and comparator | met |
+| power | at most 3.6 mW | 1.61 mW | tt | power | four drawn blocks extracted | met |
+| comp_noise (stretch, estimated from .noise) | at most 0.4 mV rms | 0.038 mV | slow_hot | comp_noise | extracted comparator | met |
+| inl | at most 1.0 LSB | 0.22 LSB | slow_cold | model | model, parameters from the block decks with the four blocks extracted | met |
+| dnl | at most 0.5 LSB | 0.27 LSB | tt | model | model | met |
+| sndr, sndr_stretch (noise estimated from .noise) | at least 55 dB, 57 dB | 57.41 dB | tt | model | model | met |
+| model_agree | at most 1 LSB | 1 LSB | tt, slow_hot, fast_cold | conv3 | model against the four drawn blocks extracted | met |
 | logic_bench | 0 failed checks | 0 of 88 | | logic_tb | RTL and model | met |
 | logic_reset | 0 unknown outputs | 0 | | logic_reset | RTL | met |
 | flow_routed, flow_setup, flow_hold | 0, at least 0 ns, at least 0 ns | 0, +0.178 ns, +0.068 ns | slow (setup), fast (hold) | logic_flow | routed controller | met |
-| ramp_core DRC and LVS (ramp_core.toml) | zero errors, match | 0, match | | | drawn ramp_core | met |
+| DRC and LVS of the sampler, the comparator, ramp_source and ramp_core (their own configurations) | zero errors, match | 0, match each | | | drawn blocks | met |
+| sampler_pedestal (sampler.toml) | within +/-1 mV | -0.346 mV | fast_cold | pedestal | extracted sampler, comparator input as a kit device | met |
+| comparator_delay (comparator.toml) | at most 30 ns | 25.32 ns | slow_hot | delay | extracted comparator, level_down's input devices as load | met |
+| ramp_updown (ramp_source.toml) | within +/-0.1% | -0.0012% | fast_cold | currents | extracted ramp_source | met |
 | core_pm (ramp_core.toml) | at least 55 deg | 72.8 deg | slow_hot | core_loop | extracted ramp_core, Cs and comparator input as kit devices | met |
-| rule_lu_b, rule_m1_wide, rule_mx_wide, rule_mx_very_wide, rule_tm2_wide (ramp_core.toml) | 0 each | 0 each | | rules | drawn ramp_core | met |
+| rule_lu_b, rule_m1_wide, rule_mx_wide, rule_mx_very_wide, rule_tm2_wide (each block's configuration) | 0 each | 0 each | | rules | each drawn block | met |
 
-The datasheet, `doc/datasheet.md`, gives every row at every corner, the error budget and the plots. The trim codes that conv3 chose at 27 C and 3.3 V are 27 (tt), 3 (slow_cold and slow_hot) and 59 (fast_cold). The project adds its own rows: the trim code lies within 2 to 61 (trim_range), codes 0 and 63 bracket the nominal slope by at least 2% with the corner's passives (trim_span_fast 2.66% at slow_cold, trim_span_slow 2.67% at fast_cold, both with the extracted ramp_core), and every level shifter switches within 3 ns at vdda 3.0 V, 3.3 V and 3.6 V with the corner's vddd (worst 1.85 ns at slow_hot). ramp_core is 143.65 um by 92.95 um, and its extraction holds 283.4 fF of wiring capacitance.
+The datasheet, `doc/datasheet.md`, gives every row at every corner, the error budget and the plots. The trim codes that conv3 chose at 27 C and 3.3 V are 27 (tt), 3 (slow_cold and slow_hot) and 59 (fast_cold). The project adds its own rows: the trim code lies within 2 to 61 (trim_range), codes 0 and 63 bracket the nominal slope by at least 2% with the corner's passives (trim_span_fast 2.66% at slow_cold, trim_span_slow 2.67% at fast_cold), every level shifter switches within 3 ns at vdda 3.0 V, 3.3 V and 3.6 V with the corner's vddd (worst 1.85 ns at slow_hot), the comparator's rise and fall crossing delays lie within 2 ns of each other (comparator_delay_match, worst 1.26 ns at slow_hot on the extracted comparator), and the model agrees with the transistors' unclipped counts within 0.5 LSB (model_agree_counts, worst 0.5 LSB at tt, slow_hot and fast_cold). The whole CI run took 20.5 minutes on 8 cores and 132 busy CPU-minutes (design notes, CI time).
+
+| Block | Size | Area | Extracted wiring |
+|---|---|---|---|
+| sampler | 47.20 um x 49.10 um | 2317.5 um2 | 53.85 fF |
+| comparator | 90.00 um x 23.80 um | 2142 um2 | 139.07 fF |
+| ramp_source | 111.96 um x 76.60 um | 8576 um2 | 446.62 fF |
+| ramp_core | 143.65 um x 92.95 um | 13352 um2 | 283.38 fF |
 
 | Corner | 1.05 V | 1.70 V | 2.35 V | Trim code |
 |---|---|---|---|---|
 | ideal | 36.57 | 512.00 | 987.43 | |
-| tt | 34 | 510 | 987 | 27 |
-| slow_cold | 23 | 505 | 987 | 3 |
-| slow_hot | 39 | 514 | 988 | 3 |
+| tt | 33 | 510 | 987 | 27 |
+| slow_cold | 23 | 505 | 986 | 3 |
+| slow_hot | 38 | 513 | 988 | 3 |
 | fast_cold | 35 | 511 | 986 | 59 |
 
+![sampler layout](doc/sampler_layout.png)
+![comparator layout](doc/comparator_layout.png)
+![ramp_source layout](doc/ramp_source_layout.png)
 ![ramp_core layout](doc/ramp_core_layout.png)
 
 Open items are listed in `signoff/pending`.
@@ -70,7 +83,7 @@ Open items are listed in `signoff/pending`.
 
 You need the tools of the machine it was built on: ngspice 45 with the IHP SG13G2 PDK under `PDK_ROOT`, Verilator 5, Icarus Verilog, Magic, Netgen, KLayout, OpenROAD and Yosys with OpenROAD-flow-scripts under `FLOW_HOME`, Python 3 with pytest, NumPy, gdstk and KLayout's Python module (and matplotlib for `make plots`), and `signoff`, the sign-off command that judges the benches, the layout and the extracted netlist against the specification. `signoff run` ends with one line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`.
 
-Convert 1.70 V at the typical corner, with the trim search first. It takes about five minutes on one core, and it prints each step of the run as it starts and the time the running deck has taken every 30 s, then the trim code, the code and the count:
+Convert 1.70 V at the typical corner, with the trim search first. It takes about three minutes on one core, and it prints each step of the run as it starts and the time the running deck has taken every 30 s, then the trim code, the code and the count:
 
     make convert
 

@@ -48,7 +48,7 @@ The worst corner is now slow_hot at +7.49 mV, inside the offset budget of 11.3 m
 
 1. Mirror area and gm/ID. The ramp's sigma is the up and down slope difference, the mismatch of src against copy and of sink against diode in ramp_source. At 2.5 times the area (768 and 704 um2) and gm/ID 2.6 to 2.8 the ramp's sigma fell to 0.73 to 1.45 mV, but the fast_cold row read -12.61 mV, because on the extracted core the ramp's mean was -4.31 mV. The cause was the start level: when the reset switch opens, its NMOS half leaves a charge on sum that grows with vdda, so the start level sat 4.5 mV high at 3.6 V (fast_cold), 1.7 mV at 3.3 V and 0.1 mV at 3.0 V. The larger gates also slowed the power-up: the sink came within 0.02% of its final current only 12.9 us after a 100 ns supply edge (4.5 us before), and the startup row read 7.96 us at tt.
 2. Dummies on the reset switch. Half-size dummies on sum, gated by the opposite phase, made the start level nearly independent of vdda (-2.6 to -1.7 mV as drawn). The rows were +7.51 (tt), +7.55 (slow_cold), +8.50 (slow_hot) and +6.71 mV (fast_cold).
-3. Smaller mirrors, a small reference leg and 3/8-size dummies, which is the design now. The pairs run at gm/ID 2.7 (PMOS, 468 um2) and 3.0 (NMOS, 462 um2), 1.5 times the first cut's area. The reference leg, whose mismatch is a gain error that the trim takes, is one 4.33u/12u device against the source's 13u/36u, a ninth of its area, so the gate node carries little more capacitance than in the first cut. Its W sits 0.5% under a third, which leaves trim codes 0 and 63 2.66% and 2.67% either side of the nominal slope at slow_cold and fast_cold (trim_span_fast 2.20% with W at a third). Against the first cut, this leg moves the ramp slope at code 3 by 0.2% more between ss at 27 C, 3.3 V and slow_cold (-1.17% against -0.96%, `signoff sim ... ramp` with code 3, 2026-12-24), which the gain row carries. A reference leg of the source's own fingers in the same stack of three, at half the current, kept the first cut's drift (-0.97%), but the gate node then slewed at 1.25 uA and the sink took 12.9 us to settle within 0.02%, so it was not kept. The sink settles within 0.02% 6.4 us after a 100 ns supply edge, and the frame decks now release reset at 7 us instead of 4 us. The startup row, from vdda at 90% for 1 us and 10 us supply edges, reads 3.50 us (fast_cold) to 5.22 us (slow_hot) in `signoff sim signoff/lysramp.toml startup` (2026-12-24). With 3/8-size dummies the start level sits 0.3 to 2.2 mV low; the ramp's mean of +0.57 to +2.58 mV is mostly that.
+3. Smaller mirrors, a small reference leg and 3/8-size dummies, which is the design now. The pairs run at gm/ID 2.7 (PMOS, 468 um2) and 3.0 (NMOS, 462 um2), 1.5 times the first cut's area. The reference leg, whose mismatch is a gain error that the trim takes, is one 4.33u/12u device against the source's 13u/36u, a ninth of its area, so the gate node carries little more capacitance than in the first cut. Its W sits 0.5% under a third, which leaves trim codes 0 and 63 2.66% and 2.67% either side of the nominal slope at slow_cold and fast_cold (trim_span_fast 2.20% with W at a third). Against the first cut, this leg moves the ramp slope at code 3 by 0.2% more between ss at 27 C, 3.3 V and slow_cold (-1.17% against -0.96%, `signoff sim ... ramp` with code 3, 2026-12-24), which the gain row carries. A reference leg of the source's own fingers in the same stack of three, at half the current, kept the first cut's drift (-0.97%), but the gate node then slewed at 1.25 uA and the sink took 12.9 us to settle within 0.02%, so it was not kept. The sink settles within 0.02% 6.4 us after a 100 ns supply edge, and the frame decks then released reset at 7 us instead of 4 us (9 us since ramp_source was drawn). The startup row, from vdda at 90% for 1 us and 10 us supply edges, reads 3.50 us (fast_cold) to 5.22 us (slow_hot) in `signoff sim signoff/lysramp.toml startup` (2026-12-24). With 3/8-size dummies the start level sits 0.3 to 2.2 mV low; the ramp's mean of +0.57 to +2.58 mV is mostly that.
 
 ## Layout of ramp_core
 
@@ -109,9 +109,32 @@ Magic writes each finger of a drawn transistor as its own instance, so the four 
 - A conversion bench's levels run side by side, one ngspice process each, and the model bench's seven block decks too, which shortens the longest benches but not the CPU time.
 - The comparator's offset deck ran with a 0.5 ns step limit. Two seeded samples (tt sample 1 and fast_cold sample 7 of the first run) read 4.2973 and -4.8773 mV at 0.5 ns, 4.2976 and -4.8792 mV at 1 ns and 4.2938 and -4.8822 mV at 0.25 ns, so the deck now takes 1 ns, which makes it about 40% shorter.
 
+## Offset shares with the four blocks drawn
+
+Each share's mean and sigma in mV over the offset row's 30 seeded samples, summed from each sample's printed shares. "Before" is the clean-clone CI run of 2026-12-24 with only ramp_core drawn (after the ramp deck's 50 Ohm levels, see Real-number model); "fingers" the first clean-clone CI run with all four blocks extracted finger by finger; "merged" the CI run with their fingers merged, whose figures the README and the datasheet give (all 2026-12-24).
+
+| Corner, run | Comparator | Sampler | Ramp | Sum | Row |
+|---|---|---|---|---|---|
+| tt, before | -0.71 / 1.59 | -0.15 / 0.01 | -0.20 / 1.38 | -1.06 / 1.77 | -6.36 |
+| tt, fingers | -0.74 / 1.81 | -0.16 / 0.01 | -0.20 / 1.20 | -1.10 / 2.15 | -7.55 |
+| tt, merged | +0.08 / 1.80 | -0.18 / 0.01 | +0.14 / 1.87 | +0.04 / 2.45 | +7.40 |
+| slow_cold, before | -0.07 / 1.57 | -0.04 / 0.01 | +0.22 / 1.30 | +0.11 / 1.71 | +5.26 |
+| slow_cold, fingers | -0.68 / 1.82 | -0.07 / 0.01 | +0.25 / 1.11 | -0.51 / 2.10 | -6.80 |
+| slow_cold, merged | +0.15 / 1.79 | -0.08 / 0.01 | +0.52 / 1.76 | +0.59 / 2.35 | +7.65 |
+| slow_hot, before | +0.04 / 1.63 | -0.03 / 0.01 | +0.97 / 0.94 | +0.98 / 1.63 | +5.88 |
+| slow_hot, fingers | -1.00 / 1.81 | -0.07 / 0.01 | +0.96 / 0.85 | -0.12 / 2.00 | -6.12 |
+| slow_hot, merged | -0.18 / 1.87 | -0.08 / 0.01 | +1.18 / 1.30 | +0.93 / 2.19 | +7.51 |
+| fast_cold, before | -1.32 / 1.58 | -0.39 / 0.02 | -1.43 / 1.95 | -3.14 / 2.10 | -9.45 |
+| fast_cold, fingers | -0.67 / 1.81 | -0.34 / 0.02 | -1.38 / 1.65 | -2.39 / 2.41 | -9.61 |
+| fast_cold, merged | +0.16 / 1.78 | -0.38 / 0.02 | -0.98 / 2.59 | -1.21 / 2.95 | -10.07 |
+
+- The comparator's mean moved towards zero at fast_cold (-1.32 to +0.16 mV) with its delay match, and its sigma rose from 1.57 to 1.63 mV to 1.78 to 1.87 mV. The likely cause is the copy stage's small devices (1u/4u and 0.625u/2u): a random shift of its trip against the gain stage's balance moves the two crossing delays apart. That was not separated further. The offset budget gives the comparator a sigma of 1.5 mV.
+- The sampler's share is the same drawn as on the schematic, within 0.05 mV.
+- The ramp's sigma read 1.20 mV finger by finger and 1.87 mV merged at tt, with the same seeds. The ramp deck alone with 30 seeds at tt, with only ramp_source swapped between its two netlists, reproduced both (1.20 and 1.87 mV), and ramp_source's up and down currents with 200 seeds (`bench/ramp_currents.sp` under the kit's mismatch models) gave a sigma of 0.194% finger by finger and 0.195% merged. The two runs draw the same distribution, whose sigma is near 1.5 mV at tt, and 30 samples set it only to within about 13%; the merged run's draw lies on the high side. The worst row, -10.07 mV at fast_cold, stays inside the offset budget of 11.3 mV and the limit of 15 mV.
+
 ## Whole converter
 
-- A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset with the clock stopped until the mirrors have settled (4 us then, 7 us since the mirrors grew; see Offset margin), and the warm-up costs few time steps.
+- A conversion of 1.05 V read under and one of 2.35 V read 126 LSB low. The fall started at 190 mV/us and reached its slope only after 1.5 us, because the ramp mirrors (about 4 pF of gate at 8.5 uS) were still settling from power-up when the first frame began. The conversion deck now holds reset with the clock stopped until the mirrors have settled (4 us then, 7 us since the mirrors grew, see Offset margin, and 9 us since ramp_source was drawn, see Layout of ramp_source), and the warm-up costs few time steps.
 - The first whole conversion ended without valid. ngspice does not expand $ROOT in an included file, so the controller library path in the included bridge file stayed literal. The conversion bench inlines the project's own includes with the root put in.
 - The offset bench stopped on an unknown level_down, which its cell list lacked. The list now holds every leaf cell that its decks use.
 - The ramp bench could not fit its slopes at the slow corners or at the end trim codes, because the 1.10 V crossing never came when the vertex stayed near 1.18 V. The slopes are now least-squares fits over fixed 2 us windows of each edge, which stay clear of the rails at every code.
@@ -144,14 +167,16 @@ The model (model/, built by `make model` under Verilator) reads its parameters f
 - With the planted fault ramp_source_no_idle_path the transfer moved up by 65 LSB, and the first bench's fixed sweep from 0.97 V to 2.43 V never reached code 0, so it stopped without a figure. The bench now finds the converter's range in a coarse noiseless sweep from 0.70 V to 2.70 V and sweeps 8 LSB beyond each end. The fault then reads an INL of 14.5 to 15.6 LSB and an SNDR of 26 to 28 dB (slow_cold and fast_cold).
 - The model's INL is 0.13 to 0.16 LSB at tt and fast_cold and 0.38 to 0.39 LSB at slow_cold and slow_hot, although the ramp's shape alone gives under 0.01 LSB and the delays' change with level under 0.003 LSB (inl_ramp_share_lsb and inl_comparator_share_lsb). The rest is noise on the transitions and the pulse centre's drift against the sample clock. The centre moves with the level when the fall and rise slopes differ, and a shift of half a sample moves a transition by half a LSB. The slow corners have the larger slope difference.
 
-- The model took the sampler's pedestal and plate gain at 1.70 V only and held them over the range, and read a code above the transistors near the bottom of the range at hot, low-supply points. The sampler deck now runs at 1.05 V, 1.70 V and 2.35 V, the levels of the comparator's table, and the model interpolates between them. At tt the pedestal is 0.163, 0.161 and 0.175 mV and the plate gain 0.923, 0.938 and 0.914, and the sampler's INL share (inl_sampler_share_lsb) is 0.013 LSB (`signoff sim signoff/lysramp.toml model --corner tt`, 2026-12-24).
-- The ramp's noise is estimated from .noise (`bench/ramp_noise.sp`, weighted by `scripts/ramp_noise.py`): the source's and the sink's current densities into sum held at vcm, and the integrator's output density with the sources idle. The source's noise counts twice from dn to the fall crossing and once to the vertex, the sink's once from the vertex to the rise crossing, and the integrator's output is sampled at both crossings against its level when its reset opened. The parts are summed as independent, which is pessimistic for the slow noise that source and sink share through the reference. At tt the ramp gives 0.30 mV rms input-referred at 1.70 V (0.36 mV at 1.05 V, 0.27 mV at 2.35 V), 0.299 mV of it from the sources' current noise and 0.034 mV from the integrator, three times the 0.1 mV of the noise budget. The sources' white noise is about 1 pA/rtHz into sum, mostly from the reference's input diode at gm/ID 8 and from the V-to-I converter. With it drawn, the SNDR at tt falls from 60.88 dB to 57.42 dB (same run). The budget's share stays exceeded, and the sndr rows are met; lowering the noise needs a quieter reference leg and V-to-I converter, which is not done here.
-- With the ramp's noise drawn, the fine sweep at 32 points a LSB read a DNL of 0.35 LSB at tt, much of it the sweep's own count of points in each code. The sweep now takes 64 points a LSB and reads 0.28 LSB at tt (same run).
+- The model took the sampler's pedestal and plate gain at 1.70 V only and held them over the range, and read a code above the transistors near the bottom of the range at hot, low-supply points. The sampler deck now runs at 1.05 V, 1.70 V and 2.35 V, the levels of the comparator's table, and the model interpolates between them. At tt the pedestal is 0.183, 0.179 and 0.194 mV and the plate gain 0.923, 0.938 and 0.914, and the sampler's INL share (inl_sampler_share_lsb) is 0.005 to 0.020 LSB over the four corners (model bench in the clean-clone CI run of 2026-12-24 with the four blocks extracted and merged; see CI time).
+- The ramp's noise is estimated from .noise (`bench/ramp_noise.sp`, weighted by `scripts/ramp_noise.py`): the source's and the sink's current densities into sum held at vcm, and the integrator's output density with the sources idle. The source's noise counts twice from dn to the fall crossing and once to the vertex, the sink's once from the vertex to the rise crossing, and the integrator's output is sampled at both crossings against its level when its reset opened. The parts are summed as independent, which is pessimistic for the slow noise that source and sink share through the reference. In the same CI run the ramp gives 0.28 to 0.30 mV rms input-referred at 1.70 V over the four corners (at tt 0.36 mV at 1.05 V and 0.27 mV at 2.35 V), at tt 0.299 mV of it from the sources' current noise and 0.034 mV from the integrator (0.066 mV at slow_hot), three times the 0.1 mV of the noise budget. The sources' white noise is about 1 pA/rtHz into sum, mostly from the reference's input diode at gm/ID 8 and from the V-to-I converter. With it drawn, the SNDR at tt falls from 60.90 dB (the CI run before the ramp's noise was drawn) to 57.41 dB, and to 57.41 to 58.92 dB over the four corners, so the sndr row (55 dB) and its stretch (57 dB) are met with 0.41 dB to spare at tt. The budget's share stays exceeded; lowering it needs a quieter reference leg and V-to-I converter, which is not done here.
+- With the ramp's noise drawn, the fine sweep at 32 points a LSB read a DNL of 0.35 LSB at tt, much of it the sweep's own count of points in each code. The sweep now takes 64 points a LSB and reads 0.28 LSB at tt (`signoff sim signoff/lysramp.toml model --corner tt`, 2026-12-24, blocks extracted finger by finger) and 0.17 to 0.27 LSB over the four corners in the CI run.
 
 ## Controller timing
 
 The controller's OpenROAD flow (`flow/logic_flow.py`, 200 MHz, slow and fast corners, 5% derate) first read a setup slack of -0.27 ns at the slow corner. The falling-edge count ran through the count adder and the range checks into the result registers in half a cycle, and the cycle counter's compare fed the falling-edge counter in half a cycle too. Three flow configurations did not close it: flat synthesis gave -0.69 ns, wrapped arithmetic operators with the hierarchical netlist -0.27 ns, and 60% utilisation -0.42 ns. Hand-skewed register clocks reached +0.01 ns before routing but skewed the port paths by 0.6 ns and were not kept. The RTL now hands the falling-edge count to a rising-edge register at the edge that closes the window and sums it one cycle later, so the result is latched at the edge that starts cycle 3 of the next frame (6265 ns) instead of cycle 2. The opening cycle is decoded one edge ahead. The flow then reads 0 routing violations, +0.178 ns of setup slack and +0.068 ns of hold slack (`signoff sim signoff/lysramp.toml logic_flow`, 2026-12-24), in about 3 CPU-minutes.
 
 ## CI time
+
+With the sampler, the comparator and ramp_source drawn and all four drawn blocks simulated from their merged extractions, `.ci/run` on a clean clone with an empty HOME (2026-12-24, 8 cores, alone on the machine) took 1227 s for `make check` and 20.5 minutes in all, with 132 busy CPU-minutes read from the machine's counters; lysramp (26 of 26 rows, 4 of 4 faults) and the configurations of the comparator, ramp_core, ramp_source and sampler all ended SIGNOFF PASS. The spec check of lysramp took 909 s and its faults 177 s. On a 2-core machine the 132 CPU-minutes take about 66 to 80 minutes, within CI's limit of 120. The run before it, the same but for the faults' build, gave the same figures and stopped on the ramp_core configuration: its planted fault ramp_core_dropped_ties ran `make layout`, which then also built the merged extractions, and the extraction of the faulty layout failed LVS, so the build failed instead of the rule catching the fault. The merged extractions now have their own target, `make extracted`. The run before that, with the four blocks extracted finger by finger and every bench's conversions one after the other, took 2122 s for `make check` and about 222 busy CPU-minutes (see Simulating the drawn blocks).
 
 With the model bench, the controller's testbench and its OpenROAD flow, `.ci/run` on a clean clone with an empty HOME (2026-12-24, 8 cores, alone on the machine) took 1941 s for `make check` and 32.8 minutes in all, with 133 busy CPU-minutes read from the machine's counters; lysramp and ramp_core both ended SIGNOFF PASS. The model bench takes about 1.5 minutes a corner, logic_flow about 3 CPU-minutes, and the fault run 186 s. On a 2-core machine that is about 70 to 80 minutes, within CI's limit of 120. Before the model, `.ci/run` (2026-12-24, 8 cores, alone on the machine) took 1831 s for `make check` and 30.5 minutes in all, with 120 CPU-minutes of user time; both configurations ran, lysramp ending SIGNOFF OPEN and ramp_core SIGNOFF PASS. conv5 took 1070 s, each conv3 corner 635 s to 748 s, and one offset sample 18 s to 31 s (23 s on average), counted from the times of each run folder's files. The extracted ramp_core has 136 instances, one for each transistor finger and each MIM unit, against 38 in the schematic, which made a conversion about 27% slower (5 min 41 s against 4 min 29 s at tt when it was first extracted), and the frame decks' later reset release (7 us) adds about 3 us of quiet warm-up to each. The last run (same day, after the frame readout was shared between the conversion and frames decks, with one core running the frames bench at tt beside it) took 2081 s and 133 CPU-minutes and gave the same table of figures. The first run of the day (with `make frames` sharing two cores) took 35 minutes and 130 CPU-minutes and failed on the start-up bench at fast_cold (see Whole converter). The previous clean-clone run on the schematic ramp_core (2026-12-23) took 1283 s and 88 CPU-minutes. On a 2-core machine the 120 CPU-minutes take about 60 to 75 minutes, within CI's limit of 120.
