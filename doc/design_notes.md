@@ -146,9 +146,13 @@ Each share's mean and sigma in mV over the offset row's 30 seeded samples, summe
 
 `make overrange` runs four one-conversion runs at slow_hot and at ff, 3.0 V, 125 C (vddd 1.32 V), outside CI. On the schematics (2026-12-23) the unclipped value (count - 128) / 2 of 2.40 V lay 0.04 LSB from the line through 1.05 V and 2.35 V at both corners, and 2.48 V read over with a count of 2288. An earlier version of the bench compared the clipped code 1023 of 2.40 V, which is one past the last code, with the line and read 1.5 LSB. The bench now compares counts.
 
+Rerun with the four drawn blocks extracted and merged and the reset released at 9 us (`make overrange`, 2026-12-24): 2.40 V lies 0.54 LSB from the line at slow_hot (count 2177 against 205 and 2105 for 1.05 V and 2.35 V) and 0.02 LSB at ff, 3.0 V, 125 C, within the 1 LSB of the design review's DR4, and 2.48 V reads over at both (counts 2283 and 2284).
+
 ## Frames without reset
 
 `make frames` (2026-12-24, on the schematics with the extracted ramp_core) converts two frames back to back with no reset between them, 2.35 V then 1.05 V and the reverse, at tt and slow_cold, and compares each second code with a lone conversion of its level after the same trim search. Every second code and count equalled the lone one: 34 (count 196) and 987 (count 2102) at tt with trim code 27, 23 (count 175) and 987 (count 2102) at slow_cold with trim code 3, so frames_max_difference_lsb is 0 at both corners. The input steps at 10 us, during the first frame's ramp and long after its sample is held.
+
+Rerun with the four drawn blocks extracted and merged (`make frames`, 2026-12-24), with the frame starting at 9 us and the input stepping at 12 us: every second code and count again equalled the lone one, 33 (count 195) and 987 (count 2102) at tt with trim code 27, 23 (count 174) and 986 (count 2101) at slow_cold with trim code 3, so frames_max_difference_lsb is 0 at both corners.
 
 - The first version of the frames deck stored the flags with `let valid = ...`, which replaces the node's own vector of that name in the transient plot, so the second frame read the first frame's flag instead of the node. The flags are now valid_bit, over_bit and under_bit.
 
