@@ -160,7 +160,7 @@ Rerun with the four drawn blocks extracted and merged (`make frames`, 2026-12-24
 
 `make crossings` (2026-12-24, after the offset changes, on the schematics with the extracted ramp_core) runs each block's short benches (level_up, comparator, sampler, int_loop, vtoi_loop, startup, ramp, comp_noise) from `bench/crossings.toml`, which includes the sign-off configuration and adds three corners: ff at 3.0 V and 125 C (fast_hot_low, vddd 1.08 V), ss with bcs passives and ff with wcs passives (slow_bcs and fast_wcs, both at 3.3 V and 27 C). Every block worked and every row that these benches carry was met. The worst figures were an integrator phase margin of 69.96 deg, a V-to-I margin of 87.42 deg and a start-up of 4.57 us (all fast_hot_low; the start-up bench was rerun there alone after its levels were made to rise with the supplies, see Whole converter), a level shifter delay of 1.43 ns (slow_bcs, 3.0 V) and comparator noise of 0.068 mV (fast_hot_low, estimated from .noise). The ramp slope at code 26 spans 451.5 mV/us (fast_wcs) to 683.6 mV/us (slow_bcs), and the start level lies 1.3 to 3.3 mV low. A first run of the same benches on 2026-12-23, from a scratch configuration before the offset changes, gave 69.6 deg, 87.4 deg and 7.89 us for the first three.
 
-In that run the comparator's rise and fall crossing delays differed by 3.69 ns at fast_hot_low, 2.74 ns at fast_wcs and 0.42 ns at slow_bcs, against the 2 ns target. With the comparator's third attempt (see Front end), drawn and extracted, the comparator bench alone at the three crossing corners (`signoff sim bench/crossings.toml comparator --corner fast_hot_low,slow_bcs,fast_wcs -j 3`, 2026-12-24) reads 1.68 ns (fast_hot_low), 0.02 ns (slow_bcs) and 0.57 ns (fast_wcs), and each crossing delay changes by at most 0.0012 ns between the 1.05 V and 2.35 V histories. The other benches of `make crossings` were not rerun on the extracted blocks.
+In that run the comparator's rise and fall crossing delays differed by 3.69 ns at fast_hot_low, 2.74 ns at fast_wcs and 0.42 ns at slow_bcs, against the 2 ns target. With the comparator's third attempt (see Front end), drawn and extracted, the comparator bench alone at the three crossing corners (`signoff sim bench/crossings.toml comparator --corner fast_hot_low,slow_bcs,fast_wcs -j 3`, 2026-12-24) reads 1.68 ns (fast_hot_low), 0.02 ns (slow_bcs) and 0.57 ns (fast_wcs), and each crossing delay changes by at most 0.0012 ns between the 1.05 V and 2.35 V histories. The whole of `make crossings` was then rerun with the four drawn blocks extracted and merged (2026-12-24): every block worked and every row that these benches carry was met, with an integrator phase margin of 69.97 deg, a V-to-I margin of 87.42 deg, a start-up of 4.77 us, comparator noise of 0.036 mV (all fast_hot_low), a level shifter delay of 1.43 ns (slow_bcs, 3.0 V) and a delay difference of 1.69 ns (fast_hot_low).
 
 ## Real-number model
 
