@@ -31,7 +31,7 @@ Each share is given as its mean and sigma over the 30 samples, at the corner whe
 | Ramp (start level, slope difference, dn to up skew) | 1.6 mV, sigma 2.1 mV | -0.98 mV, sigma 2.59 mV (fast_cold) | offset bench, extracted ramp_source and ramp_core |
 | Corner value and three sigma | 11.3 mV (limit 15 mV) | -10.07 mV | offset row, fast_cold |
 
-The comparator's sigma runs 0.3 mV over its share, and the ramp's sigma over its share at fast_cold; the sum stays inside the 11.3 mV budget at every corner. The comparator's rise and fall delays now lie within 1.26 ns of each other at its output (slow_hot), so its mean is under 0.2 mV at every corner. Thirty samples set a sigma only to within about 13%: ramp_source's up and down currents with 200 seeds give a ramp sigma near 1.5 mV at tt, where these 30 read 1.87 mV (design notes, Offset shares with the four blocks drawn).
+The comparator's sigma runs 0.3 mV over its share, and the ramp's sigma over its share at fast_cold; the sum stays inside the 11.3 mV budget at every corner. The comparator's rise and fall delays now lie within 1.26 ns of each other at its output (slow_hot), so its mean is under 0.2 mV at every corner. Thirty samples set a sigma only to within about 13%: ramp_source's up and down currents with 200 seeds give that part of the ramp's sigma as about 1.5 mV at tt, where these 30 samples read 1.87 mV for the whole ramp share (design notes, Offset shares with the four blocks drawn).
 
 | Corner | Comparator | Sampler | Ramp | Sum | Row |
 |---|---|---|---|---|---|
@@ -144,7 +144,7 @@ The analog supply draws 1.61 mW at 3.3 V, 27 C and tt, against 3.6 mW. At tt the
 
 The controller passes its self-checking testbench around the model (88 checks, 0 failures) and the reset test in Icarus (0 unknown outputs). Through the stock OpenROAD flow at 200 MHz with the slow and fast corners and a 5% derate it routes with no violation, with a worst setup slack of +0.178 ns and a worst hold slack of +0.068 ns.
 
-Every row of the specification and every project row is met. Two shares of the budget run over: the ramp's noise (0.30 mV against 0.1 mV) and the comparator's offset sigma (1.8 mV against 1.5 mV).
+Every row of the specification and every project row is met. Some shares of the budget run over while their rows hold: the ramp's noise (0.30 mV against 0.1 mV), the DNL that this noise drives (0.27 LSB against 0.15 LSB), the comparator's offset sigma (1.8 mV against 1.5 mV) and the ramp's offset sigma at fast_cold (2.59 mV against 2.1 mV).
 
 ## Plots
 
