@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 # comparator layout
 
-import argparse
-from pathlib import Path
-
-from draw import METAL1, NWELL, TGO, OUT, Block, diffusion
+from draw import METAL1, NWELL, TGO, Block, output_path, diffusion
 
 DEVICES = {
     "n_pair": ("sg13_hv_nmos", "w 4 l 1.5 nf 24 topc 0 botc 1"),
@@ -21,9 +18,7 @@ DEVICES = {
     "p_out": ("sg13_hv_pmos", "w 2.5 l 0.4 nf 2 conn_gates 1 topc 0 botc 1"),
 }
 
-parser = argparse.ArgumentParser(description="Draw the comparator into build/gds/comparator.gds")
-parser.add_argument("--out", type=Path, default=OUT / "comparator.gds")
-args = parser.parse_args()
+gds_path = output_path("comparator")
 
 block = Block("comparator", DEVICES)
 box, hwire, vwire, via, pin, tie = block.box, block.hwire, block.vwire, block.via, block.pin, block.tie
@@ -251,4 +246,4 @@ for name, y, x in (("vssa", Y_TIE_A, 1.2), ("vdda", Y_TIE_N, 1.8)):
     pin(2, name, 0, y - 0.15, 0.6, y + 0.15)
 
 # Write the layout
-block.write(args.out)
+block.write(gds_path)

@@ -1,5 +1,6 @@
 # Drawing primitives for the lysramp blocks
 
+import argparse
 import os
 import subprocess
 from pathlib import Path
@@ -17,6 +18,13 @@ TOPVIA1, TOPMETAL1, VMIM, TOPVIA2, TOPMETAL2 = 125, 126, 129, 133, 134
 PIN = 2
 METALS = {1: METAL1, 2: METAL2, 3: METAL3, 4: METAL4, 5: METAL5}
 CUTS = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}
+
+
+def output_path(name):
+    """The GDS path that --out gives, by default build/gds/NAME.gds."""
+    parser = argparse.ArgumentParser(description=f"Draw {name} into build/gds/{name}.gds")
+    parser.add_argument("--out", type=Path, default=OUT / f"{name}.gds")
+    return parser.parse_args().out
 
 
 def grid(value):

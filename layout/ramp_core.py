@@ -1,13 +1,10 @@
 #!/usr/bin/env python3
 # ramp_core layout
 
-import argparse
-from pathlib import Path
-
 import gdstk
 
-from draw import (EXTBLOCK, METAL1, METAL5, NWELL, TGO, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA4, OUT,
-                  Block, diffusion)
+from draw import (EXTBLOCK, METAL1, METAL5, NWELL, TGO, TOPMETAL1, TOPMETAL2, TOPVIA1, TOPVIA2, VIA4,
+                  Block, output_path, diffusion)
 
 DEVICES = {
     "n_out": ("sg13_hv_nmos", "w 4 l 2 nf 18 conn_gates 1 topc 0 botc 1"),
@@ -28,9 +25,7 @@ DEVICES = {
     "r_zero": ("rppd", "w 1 l 7.5 bar 0 guard 0"),
 }
 
-parser = argparse.ArgumentParser(description="Draw ramp_core into build/gds/ramp_core.gds")
-parser.add_argument("--out", type=Path, default=OUT / "ramp_core.gds")
-args = parser.parse_args()
+gds_path = output_path("ramp_core")
 
 block = Block("ramp_core", DEVICES)
 top, cells = block.top, block.cells
@@ -362,4 +357,4 @@ for name, y in (("ib", Y_IB), ("vcm", Y_GATE_AMP)):
     pin(2, name, TIE_RIGHT + 0.7, y - 0.15, TIE_RIGHT + 1.3, y + 0.15)
 
 # Write the layout
-block.write(args.out)
+block.write(gds_path)

@@ -1,10 +1,7 @@
 #!/usr/bin/env python3
 # ramp_source layout
 
-import argparse
-from pathlib import Path
-
-from draw import METAL1, METAL2, METAL3, NWELL, TGO, OUT, Block
+from draw import METAL1, METAL2, METAL3, NWELL, TGO, Block, output_path
 
 DEVICES = {
     "p_mirror": ("sg13_hv_pmos", "w 6.5 l 12 nf 1 topc 0 botc 1"),
@@ -22,9 +19,7 @@ DEVICES = {
     "n_switch": ("sg13_hv_nmos", "w 1 l 0.45 nf 2 topc 1 botc 1"),
 }
 
-parser = argparse.ArgumentParser(description="Draw ramp_source into build/gds/ramp_source.gds")
-parser.add_argument("--out", type=Path, default=OUT / "ramp_source.gds")
-args = parser.parse_args()
+gds_path = output_path("ramp_source")
 
 block = Block("ramp_source", DEVICES)
 box, hwire, vwire, via, pin, tie = block.box, block.hwire, block.vwire, block.via, block.pin, block.tie
@@ -377,4 +372,4 @@ for name, y in (("vdda", Y_TIE_TOP), ("vssa", Y_TIE_BOTTOM)):
     pin(2, name, x - 0.5, y - 0.15, x + 0.5, y + 0.15)
 
 # Write the layout
-block.write(args.out)
+block.write(gds_path)

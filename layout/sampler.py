@@ -1,12 +1,9 @@
 #!/usr/bin/env python3
 # sampler layout
 
-import argparse
-from pathlib import Path
-
 import gdstk
 
-from draw import METAL1, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1, TOPVIA1, OUT, Block
+from draw import METAL1, METAL3, METAL4, METAL5, NWELL, TGO, TOPMETAL1, TOPVIA1, Block, output_path
 
 DEVICES = {
     "n_input": ("sg13_hv_nmos", "w 4 l 0.45 nf 4 conn_gates 1 topc 0 botc 1"),
@@ -17,9 +14,7 @@ DEVICES = {
     "n_dummy": ("sg13_hv_nmos", "w 2 l 0.45 nf 1 topc 0 botc 1"),
 }
 
-parser = argparse.ArgumentParser(description="Draw the sampler into build/gds/sampler.gds")
-parser.add_argument("--out", type=Path, default=OUT / "sampler.gds")
-args = parser.parse_args()
+gds_path = output_path("sampler")
 
 block = Block("sampler", DEVICES)
 top = block.top
@@ -142,4 +137,4 @@ pin(2, "vcm", X_EAST - 0.6, Y_TRACK - 0.15, X_EAST, Y_TRACK + 0.15)
 pin(5, "topp", X_EAST - 2.0, Y_EXIT - 0.5, X_EAST, Y_EXIT + 0.5)
 
 # Write the layout
-block.write(args.out)
+block.write(gds_path)
