@@ -43,11 +43,16 @@ rtrim3 trim3_drive trim3 1k
 rtrim4 trim4_drive trim4 1k
 rtrim5 trim5_drive trim5 1k
 
-* converter and controller
+* converter, its estimated route loads and the controller
 .include $ROOT/cells/lysramp.spice
+.include $ROOT/cells/route_loads.spice
 .include $ROOT/bench/ctrl.inc
 xadc vdda 0 vddd vin vcm vstart vref ibias trk top irst rmp dn up
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp lysramp
+xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk_h xadc.trkb_h xadc.top_h xadc.topb_h xadc.irst_h xadc.irstb_h
++ xadc.rmp_h xadc.rmpb_h xadc.dn_h xadc.dnb_h xadc.up_h xadc.upb_h xadc.trim0_h xadc.trim0b_h xadc.trim1_h
++ xadc.trim1b_h xadc.trim2_h xadc.trim2b_h xadc.trim3_h xadc.trim3b_h xadc.trim4_h xadc.trim4b_h xadc.trim5_h
++ xadc.trim5b_h xadc.iref xadc.cmp_h xadc.ib_comp xadc.ib_int xadc.ib_vtoi 0 lysramp_routes
 xctrl clk rst_n cmp trk top irst rmp dn up valid over under
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ctrl

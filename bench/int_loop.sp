@@ -13,6 +13,9 @@ vstart_src vstart_in 0 2.4875
 * state. 1 TOhm lost to the reset switch leakage at 125 C and left them at their trip point.
 vrest rest 0 1.4
 
+* estimated routes between the blocks, in every copy
+.include $ROOT/cells/route_loads.spice
+
 * Loop gain by series injection at the non-inverting input: the loop closes inside the
 * cell, so the AC source in series with vcm is the break and T = v(sum) / (v(vcm) - v(sum)).
 
@@ -29,6 +32,9 @@ xsource_a iref_a sum_a low high low high vcm_a vdda 0 ramp_source
 xsampler_a vcm_a ramp_a top_a low high low high low high vcm_a vdda 0 sampler
 rbleed_a top_a rest 1e9
 xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
+xroute_ramp_a ramp_a low 0 route_ramp
+xroute_sum_a sum_a low high 0 route_sum
+xroute_inputs_a top_a vcm_a low high 0 route_inputs
 
 * integrating at 0.9, 1.5 and 2.5 V out, ramp into Cs and the comparator input. The output
 * level is set by a DC source in series with 1 TH and 1 MOhm from the output to sum, so the
@@ -46,6 +52,9 @@ xsource iref sum low high low high vcm vdda 0 ramp_source
 xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
 rbleed top rest 1e9
 xcomp top vcm out ib_comp vdda 0 comparator
+xroute_ramp ramp high 0 route_ramp
+xroute_sum sum low high 0 route_sum
+xroute_inputs top vcm low high 0 route_inputs
 .ends integrating
 xint_low vcm_in vstart_in rest high low vdda sum_low ramp_low integrating
 xint_mid vcm_in vstart_in rest high low vdda sum_mid ramp_mid integrating
@@ -61,6 +70,12 @@ vfb_low shift_low sum_low dc -0.6
 vfb_mid shift_mid sum_mid dc 0
 vfb_high shift_high sum_high dc 1.0
 
+* Start the operating point at the intended levels. Without them every method failed at
+* slow_cold, and ngspice's transient fallback left both integrating copies near 1.52 V.
+.nodeset v(ramp_a)=1.5 v(ramp_low)=0.9 v(ramp_mid)=1.5 v(ramp_high)=2.5
+.nodeset v(fb_low)=0.9 v(fb_mid)=1.5 v(fb_high)=2.5
+.nodeset v(sum_a)=1.5 v(sum_low)=1.5 v(sum_mid)=1.5 v(sum_high)=1.5
+
 
 .save v(sum_a) v(vcm_a) v(sum_low) v(xint_low.vcm) v(sum_mid) v(xint_mid.vcm)
 + v(sum_high) v(xint_high.vcm) v(ramp_a) v(ramp_low) v(ramp_mid) v(ramp_high)
@@ -68,7 +83,12 @@ vfb_high shift_high sum_high dc 1.0
 * output levels of the integrating copies
 op
 echo "out_low_v = $&v(ramp_low)"
+echo "out_mid_v = $&v(ramp_mid)"
 echo "out_high_v = $&v(ramp_high)"
+
+* Judge the levels, so that a margin taken at a wrong operating point fails
+let level_error = 1e3 * max(abs(v(ramp_low) - 0.9), abs(v(ramp_high) - 2.5))
+echo "level_error_mv = $&level_error"
 
 * loop gains
 ac dec 20 10 1g

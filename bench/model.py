@@ -129,12 +129,14 @@ def main():
     # Print each noise share, input-referred
     ktc = model_run.ktc_noise_mv(parameters)
     ramp_total, ramp_current, ramp_integrator = noise_at(parameters, 1.70)
-    print(f"model: noise estimated from .noise and drawn in the model, since ngspice's transient is noiseless: "
-          f"comparator {parameters['comparator_noise_mv']:.4f} mV rms at each crossing (comp_noise deck), "
-          f"ramp {ramp_total:.4f} mV rms input-referred at 1.70 V (ramp_noise deck, sources "
+    print(f"model: noise estimated from .noise and drawn in the model, since ngspice's transient is noiseless, "
+          f"integrated from {model_run.NOISE_START_HZ:.4g} Hz: comparator {parameters['comparator_noise_mv']:.4f} mV "
+          f"rms at each crossing, to its noise bandwidth of {parameters['comparator_bandwidth_mhz']:.2f} MHz "
+          f"(comp_noise deck), ramp {ramp_total:.4f} mV rms input-referred at 1.70 V (ramp_noise deck, sources "
           f"{ramp_current:.4f} mV and integrator {ramp_integrator:.4f} mV), kT/C {ktc:.4f} mV rms "
           f"from {model_run.SAMPLE_CAP_PF} pF at {parameters['temp_c']} C", flush=True)
     print(f"comparator_noise_mv = {parameters['comparator_noise_mv']:.5f}")
+    print(f"comparator_noise_bandwidth_mhz = {parameters['comparator_bandwidth_mhz']:.3f}")
     print(f"ktc_noise_mv = {ktc:.5f}")
     print(f"ramp_noise_mv = {ramp_total:.5f}")
     print(f"ramp_noise_sources_mv = {ramp_current:.5f}")

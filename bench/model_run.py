@@ -25,6 +25,9 @@ DEFAULT_SEED = 1
 FALL_TIME_NS = 2880.0
 RESET_BEFORE_DN_NS = 190.0
 
+# Noise is integrated from the first bin of the SNDR record, 4096 samples at 160 kS/s
+NOISE_START_HZ = 160e3 / 4096
+
 
 def ramp_names():
     return [f"{edge}_{level}mv_ns" for level in RAMP_LEVELS_MV for edge in ("fall", "rise")]
@@ -72,12 +75,12 @@ def ramp_noise_table(prefix, currents, ramp_table, ramp, bandwidth_mhz):
     folder = os.path.join(simulation.environment("SIGNOFF_DIR"), f"{prefix}_ramp_noise")
     try:
         densities = [ramp_noise.read_density(os.path.join(folder, f"noise_{part}.txt"))
-                     for part in ("source", "sink", "integrator")]
+                     for part in ("source", "sink", "integrator", "reset")]
         table = []
         for level, fall_ns, rise_ns in ramp_table:
             noise = ramp_noise.crossing_noise(*densities, fall_ns, rise_ns, FALL_TIME_NS, RESET_BEFORE_DN_NS,
                                               currents["source_ua"], currents["sink_ua"], ramp["fall_slope_mv_us"],
-                                              ramp["rise_slope_mv_us"], bandwidth_mhz)
+                                              ramp["rise_slope_mv_us"], bandwidth_mhz, NOISE_START_HZ)
             table.append((level, noise))
     except ramp_noise.RampNoiseError as error:
         sys.exit(f"model: ramp noise: {error}")
@@ -91,7 +94,8 @@ def block_parameters(trim_code, prefix="model"):
     runs = [(f"{prefix}_ramp", simulation.ramp_body(trim_code),
              ["start_v", "vertex_v", "rise_top_v", "fall_slope_mv_us", "rise_slope_mv_us"], False, ramp_names()),
             (f"{prefix}_comparator", simulation.deck_text("bench/comparator.sp"), delay_names),
-            (f"{prefix}_noise", simulation.deck_text("bench/comp_noise.sp"), ["trip_offset_mv", "noise_mv", "bandwidth_mhz"]),
+            (f"{prefix}_noise", simulation.deck_text("bench/comp_noise.sp"),
+             ["trip_offset_mv", "noise_mv", "noise_bandwidth_mhz"]),
             ramp_noise_run(prefix, trim_code)] + sampler_runs(prefix)
     ramp, comparator, noise, currents, *samplers = simulation.simulate_all(runs)
 
@@ -114,11 +118,11 @@ def block_parameters(trim_code, prefix="model"):
         "vertex_v": ramp["vertex_v"],
         "comparator_offset_mv": offset_mv,
         "comparator_noise_mv": noise["noise_mv"],
-        "comparator_bandwidth_mhz": noise["bandwidth_mhz"],
+        "comparator_bandwidth_mhz": noise["noise_bandwidth_mhz"],
         "ramp": table,
         "delay": delays,
         "sampler": sampler_table(samplers),
-        "ramp_noise": ramp_noise_table(prefix, currents, table, ramp, noise["bandwidth_mhz"]),
+        "ramp_noise": ramp_noise_table(prefix, currents, table, ramp, noise["noise_bandwidth_mhz"]),
     }
 
 
@@ -136,7 +140,8 @@ def write_parameters(path, parameters, trim_code):
     lines += [f"ramp {level:.3f} {fall:.6f} {rise:.6f}" for level, fall, rise in parameters["ramp"]]
     lines += [f"delay {level:.3f} {fall:.6f} {rise:.6f}" for level, fall, rise in parameters["delay"]]
     lines += [f"sampler {level:.3f} {pedestal:.6f} {gain:.6f}" for level, pedestal, gain in parameters["sampler"]]
-    lines += [f"ramp_noise {level:.3f} {noise.total_mv:.6f}" for level, noise in parameters["ramp_noise"]]
+    lines += [f"ramp_noise {level:.3f} {noise.fall_mv:.6f} {noise.rest_mv:.6f} {noise.correlation:.6f}"
+              for level, noise in parameters["ramp_noise"]]
     with open(path, "w") as handle:
         handle.write("\n".join(lines) + "\n")
 

@@ -79,6 +79,12 @@ xsampler vin ramp topp trk trkb rmp rmpb top topb vcm vdda 0 sampler
 xcomp topp vcm cmp ib_comp vdda 0 comparator
 xcmp_load cmp 0 cap_cmim w=3.6u l=3.6u
 
+* estimated routes between the blocks
+.include $ROOT/cells/route_loads.spice
+xroute_ramp ramp rmp 0 route_ramp
+xroute_sum sum dn_h dnb_h 0 route_sum
+xroute_inputs topp vcm top topb 0 route_inputs
+
 .save v(ramp) v(dn_h) v(vdda) i(viref)
 
 * The ramp is linear between the switching events, so steps of up to 20 ns lose nothing in its

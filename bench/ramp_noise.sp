@@ -61,6 +61,22 @@ xsampler vin ramp topp low high high low low high vcm vdda 0 sampler
 vin_src vin 0 1.7
 rbleed topp rest 1e9
 xcomp topp vcm cmp ib_comp vdda 0 comparator
+xroute_ramp ramp high 0 route_ramp
+xroute_sum sum low high 0 route_sum
+xroute_inputs topp vcm low high 0 route_inputs
+
+* Integrator in reset, in unity feedback with its output plate on vstart and the sources idle.
+* Cf holds the noise of sum against the plate when the reset opens.
+xidle_reset vref vcm sum_reset low high low high vdda trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b
++ trim4 trim4b trim5 trim5b reset_comp reset_int source_leg
+xcore_reset sum_reset ramp_reset vcm vstart high low reset_int vdda 0 ramp_core
+xsampler_reset vcm ramp_reset topp_reset low high low high low high vcm vdda 0 sampler
+rbleed_reset topp_reset rest 1e9
+xcomp_reset topp_reset vcm cmp_reset reset_comp vdda 0 comparator
+xroute_ramp_reset ramp_reset low 0 route_ramp
+xroute_sum_reset sum_reset low high 0 route_sum
+xroute_inputs_reset topp_reset vcm low high 0 route_inputs
+.include $ROOT/cells/route_loads.spice
 
 * Close the integrator's loop at DC only, through 1 TH, and set the ramp near 1.7 V. The
 * resistor is noiseless, since it is no part of the converter.
@@ -86,6 +102,9 @@ wrdata noise_sink.txt onoise_spectrum
 noise v(xsampler.bottom) vcm_src dec 20 10 1g
 setplot noise5
 wrdata noise_integrator.txt onoise_spectrum
+noise v(sum_reset, xcore_reset.plate) vcm_src dec 20 10 1g
+setplot noise7
+wrdata noise_reset.txt onoise_spectrum
 let points = length(onoise_spectrum)
 echo "noise_points = $&points"
 .endc

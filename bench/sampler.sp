@@ -28,6 +28,11 @@ xload_vtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=4u l=2u
 xcomp topp vcm out ib_comp vdda 0 comparator
 xdown out cmp vdda vddd 0 level_down
 
+* estimated routes to the comparator and from the ramp
+.include $ROOT/cells/route_loads.spice
+xroute_inputs topp vcm top topb 0 route_inputs
+xroute_ramp ramp rmp 0 route_ramp
+
 .include $ROOT/bench/sampler_measure.inc
 
 .end

@@ -17,7 +17,9 @@ module comparator_model
 
   real         n_fall;
   real         n_rise;
-  real         n_ramp;
+  real         unit_fall;
+  real         unit_rest;
+  real         correlation;
   realtime     rise_at;
   bit          rise_pending = 1'b0;
   int unsigned frame = 0;
@@ -47,9 +49,15 @@ module comparator_model
     trip_fall = balance + (1.0e-3 * comparator_offset_mv + n_fall) / plate_gain(held);
     trip_rise = balance + (1.0e-3 * comparator_offset_mv + n_rise) / plate_gain(held);
 
-    // Move the rise crossing by the ramp's own noise since the fall crossing
-    n_ramp = noise_on ? gauss(ramp_noise_rms_v(held)) : 0.0;
-    trip_rise = trip_rise + n_ramp;
+    // Move both crossings by the ramp's deviation at the fall crossing, and the rise
+    // crossing by what the ramp adds after it as well, with their correlation
+    if (noise_on) begin
+      correlation = ramp_noise_correlation_at(held);
+      unit_fall = gauss(1.0);
+      unit_rest = correlation * unit_fall + $sqrt(1.0 - correlation * correlation) * gauss(1.0);
+      trip_fall = trip_fall + ramp_noise_fall_v(held) * unit_fall;
+      trip_rise = trip_rise + ramp_noise_fall_v(held) * unit_fall + ramp_noise_rest_v(held) * unit_rest;
+    end
   end
 
   // Rise after the falling crossing

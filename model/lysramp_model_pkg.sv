@@ -27,7 +27,9 @@ package lysramp_model_pkg;
   real sampler_pedestal_mv[$];
   real sampler_plate_gain[$];
   real ramp_noise_level[$];
-  real ramp_noise_mv[$];
+  real ramp_noise_fall_mv[$];
+  real ramp_noise_rest_mv[$];
+  real ramp_noise_correlation[$];
 
   // Interpolate a table, extend it beyond its ends, hold a one-row table
   function automatic real table_at(real level[$], real value[$], real at);
@@ -77,10 +79,22 @@ package lysramp_model_pkg;
     return held - 1.0e-3 * pedestal_mv(held) / plate_gain(held);
   endfunction
 
-  // rms change of the ramp between the two crossings of a level
-  function automatic real ramp_noise_rms_v(real level);
-    real sigma = 1.0e-3 * table_at(ramp_noise_level, ramp_noise_mv, level);
+  // rms deviation of the ramp at the fall crossing of a level
+  function automatic real ramp_noise_fall_v(real level);
+    real sigma = 1.0e-3 * table_at(ramp_noise_level, ramp_noise_fall_mv, level);
     return sigma > 0.0 ? sigma : 0.0;
+  endfunction
+
+  // rms deviation that the ramp adds between the two crossings of a level
+  function automatic real ramp_noise_rest_v(real level);
+    real sigma = 1.0e-3 * table_at(ramp_noise_level, ramp_noise_rest_mv, level);
+    return sigma > 0.0 ? sigma : 0.0;
+  endfunction
+
+  // Correlation of the two, held within -1 to 1
+  function automatic real ramp_noise_correlation_at(real level);
+    real correlation = table_at(ramp_noise_level, ramp_noise_correlation, level);
+    return correlation > 1.0 ? 1.0 : (correlation < -1.0 ? -1.0 : correlation);
   endfunction
 
   // Noise source, shared by every block of the model

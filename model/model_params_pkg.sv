@@ -112,7 +112,7 @@ package model_params_pkg;
   function automatic int table_values(string key_name);
     case (key_name)
       "ramp", "delay", "sampler": return 2;
-      "ramp_noise": return 1;
+      "ramp_noise": return 3;
       default: return 0;
     endcase
   endfunction
@@ -121,7 +121,7 @@ package model_params_pkg;
     case (key_name)
       "ramp", "delay": return "LEVEL_V FALL_NS RISE_NS";
       "sampler": return "LEVEL_V PEDESTAL_MV PLATE_GAIN";
-      default: return "LEVEL_V SIGMA_MV";
+      default: return "LEVEL_V FALL_MV REST_MV CORRELATION";
     endcase
   endfunction
 
@@ -140,7 +140,7 @@ package model_params_pkg;
     int    key;
     string line;
     string key_name;
-    real   values[3];
+    real   values[4];
     bit    seen[SCALARS];
 
     ramp_level.delete();
@@ -153,7 +153,9 @@ package model_params_pkg;
     sampler_pedestal_mv.delete();
     sampler_plate_gain.delete();
     ramp_noise_level.delete();
-    ramp_noise_mv.delete();
+    ramp_noise_fall_mv.delete();
+    ramp_noise_rest_mv.delete();
+    ramp_noise_correlation.delete();
     for (int index = 0; index < SCALARS; index++) seen[index] = 1'b0;
 
     fd = $fopen(file_name, "r");
@@ -200,9 +202,14 @@ package model_params_pkg;
         end
         "ramp_noise": begin
           check_ascending(ramp_noise_level, values[0], key_name, file_name, line_number);
-          if (values[1] < 0.0) $fatal(1, "model: %s line %0d: the ramp noise is negative", file_name, line_number);
+          if (values[1] < 0.0 || values[2] < 0.0)
+            $fatal(1, "model: %s line %0d: the ramp noise is negative", file_name, line_number);
+          if (values[3] < -1.0 || values[3] > 1.0)
+            $fatal(1, "model: %s line %0d: the ramp noise correlation lies outside -1 to 1", file_name, line_number);
           ramp_noise_level.push_back(values[0]);
-          ramp_noise_mv.push_back(values[1]);
+          ramp_noise_fall_mv.push_back(values[1]);
+          ramp_noise_rest_mv.push_back(values[2]);
+          ramp_noise_correlation.push_back(values[3]);
         end
         default: begin
 

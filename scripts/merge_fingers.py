@@ -5,8 +5,10 @@ Magic writes every finger of a drawn transistor as its own instance. Fingers tha
 bulk, kit model, length and finger width, and join the same two nets as drain and source in
 either orientation, are one device: they become one instance with ng set to the finger count,
 w to the total width and the junction areas and perimeters summed, each taken on the side of the
-merged device that its net lies on. Every other line, the wiring capacitors among them, is kept
-as it is.
+merged device that its net lies on. A device whose drain and source are one net, such as a
+self-shorted dummy, gets half of the summed area and perimeter on each side, because the kit's
+subcircuit treats a zero side as unset and recomputes all four from w and ng. Every other line,
+the wiring capacitors among them, is kept as it is.
 """
 
 import argparse
@@ -89,6 +91,11 @@ def merged_line(fingers):
         totals["as"] += parameters["as" if same else "ad"]
         totals["pd"] += parameters["pd" if same else "ps"]
         totals["ps"] += parameters["ps" if same else "pd"]
+
+    # Split a self-shorted device's junctions evenly between its two sides
+    if first["drain"] == first["source"]:
+        for drain, source in (("ad", "as"), ("pd", "ps")):
+            totals[drain] = totals[source] = (totals[drain] + totals[source]) / 2
     if "ng" in first["parameters"] or "m" in first["parameters"]:
         if len(fingers) > 1:
             raise MergeError(f"{first['name']} already carries ng or m and has parallel twins")

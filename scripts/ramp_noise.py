@@ -19,9 +19,20 @@ class Density(NamedTuple):
 
 
 class CrossingNoise(NamedTuple):
+    """rms deviations of the ramp at the two crossings of one level, in mV.
+
+    total_mv is the rms of the deviations at both crossings summed, of which current_mv comes
+    from the sources' current noise and integrator_mv from the integrator's own. fall_mv is the
+    deviation at the fall crossing, which the rise crossing carries too, and rest_mv what the
+    ramp adds between the two crossings; correlation is that of the two.
+    """
+
     current_mv: float
     integrator_mv: float
     total_mv: float
+    fall_mv: float
+    rest_mv: float
+    correlation: float
 
 
 def read_density(path):
@@ -64,27 +75,32 @@ def _segment(omega, weight, start, stop):
     return weight * (np.exp(-1j * omega * start) - np.exp(-1j * omega * stop)) / (1j * omega)
 
 
-def crossing_noise(source, sink, integrator, fall_ns, rise_ns, fall_time_ns, reset_ns, source_ua, sink_ua,
-                   fall_slope_mv_us, rise_slope_mv_us, bandwidth_mhz):
-    """rms of the sum of the ramp's deviations at its fall and rise crossings of one level, in mV.
+def crossing_noise(source, sink, integrator, reset, fall_ns, rise_ns, fall_time_ns, reset_ns, source_ua, sink_ua,
+                   fall_slope_mv_us, rise_slope_mv_us, bandwidth_mhz, start_hz):
+    """Deviations of the ramp at its fall and rise crossings of one level, in mV.
 
-    The pulse narrows by that sum over the slope, so it is the ramp's share of the width noise
-    expressed as a ramp level. The source's current noise is integrated from the start of the
-    fall (dn) and the sink's from the vertex, so the source's noise before the fall crossing
-    counts twice. The integrator's own output noise is sampled at both crossings against the
-    level it held when its reset opened reset_ns before dn, which removes its slow noise. Both
-    parts are weighted by a single pole at the comparator's bandwidth, and the densities are
-    taken as independent, which is pessimistic for the reference's slow noise that the source
-    and sink share.
+    The source's current noise is integrated from the start of the fall (dn) and the sink's
+    from the vertex, so the source's noise before the fall crossing counts at both crossings.
+    The integrator's output noise while integrating is sampled at both crossings against the
+    charge that Cf froze when the reset opened reset_ns before dn, which is the noise of the
+    reset density with the integrator's own bandwidth in reset. The two integrator densities
+    are taken as one coherent source, since both are mostly the op-amp's input noise: below
+    the frame rate they cancel, and far above it the cross terms average out. The sources'
+    current and the integrator's output noise while integrating pass a single pole at the
+    comparator's noise bandwidth; the frozen reset sample does not. Source, sink and
+    integrator are taken as independent of each other, which is pessimistic for the
+    reference's slow noise that source and sink share. Every density is integrated from
+    start_hz.
     """
     if not 0 < fall_ns < fall_time_ns or rise_ns <= 0:
         raise RampNoiseError("the crossings must lie on the fall and on the rise")
-    if min(source_ua, sink_ua, fall_slope_mv_us, rise_slope_mv_us, bandwidth_mhz, reset_ns) <= 0:
-        raise RampNoiseError("currents, slopes, bandwidth and reset time must be positive")
-    low = max(source.frequency[0], sink.frequency[0], integrator.frequency[0])
-    high = min(source.frequency[-1], sink.frequency[-1], integrator.frequency[-1])
+    if min(source_ua, sink_ua, fall_slope_mv_us, rise_slope_mv_us, bandwidth_mhz, reset_ns, start_hz) <= 0:
+        raise RampNoiseError("currents, slopes, bandwidth, reset time and start frequency must be positive")
+    densities = (source, sink, integrator, reset)
+    low = max([start_hz] + [density.frequency[0] for density in densities])
+    high = min(density.frequency[-1] for density in densities)
     if high <= low:
-        raise RampNoiseError("the densities share no frequency range")
+        raise RampNoiseError("the densities share no frequency range above the start frequency")
     decades = math.log10(high / low)
     grid = np.logspace(math.log10(low), math.log10(high), max(int(decades * GRID_POINTS_PER_DECADE), 2))
     omega = 2 * math.pi * grid
@@ -94,18 +110,33 @@ def crossing_noise(source, sink, integrator, fall_ns, rise_ns, fall_time_ns, res
     fall = fall_ns * 1e-9
     vertex = fall_time_ns * 1e-9
     rise = vertex + rise_ns * 1e-9
-    reset = -reset_ns * 1e-9
+    opened = -reset_ns * 1e-9
 
-    # Current noise, in volts of ramp through each edge's slope over its current
-    source_gain = (fall_slope_mv_us * 1e3 / (source_ua * 1e-6)) ** 2
-    sink_gain = (rise_slope_mv_us * 1e3 / (sink_ua * 1e-6)) ** 2
-    source_weight = np.abs(_segment(omega, 2.0, 0.0, fall) + _segment(omega, 1.0, fall, vertex)) ** 2
-    sink_weight = np.abs(_segment(omega, 1.0, vertex, rise)) ** 2
-    current = (source_gain * np.trapezoid(_on_grid(source, grid) * source_weight * pole, grid)
-               + sink_gain * np.trapezoid(_on_grid(sink, grid) * sink_weight * pole, grid))
+    # Amplitudes of the current noise, in volts of ramp through each edge's slope over its current
+    source_gain = fall_slope_mv_us * 1e3 / (source_ua * 1e-6)
+    sink_gain = rise_slope_mv_us * 1e3 / (sink_ua * 1e-6)
+    source_amplitude = source_gain * np.sqrt(_on_grid(source, grid) * pole)
+    sink_amplitude = sink_gain * np.sqrt(_on_grid(sink, grid) * pole)
+    source_fall = source_amplitude * _segment(omega, 1.0, 0.0, fall)
+    source_rest = source_amplitude * _segment(omega, 1.0, fall, vertex)
+    sink_rest = sink_amplitude * _segment(omega, 1.0, vertex, rise)
 
-    # Integrator output noise at both crossings against the reset sample
-    samples = np.abs(np.exp(-1j * omega * fall) + np.exp(-1j * omega * rise) - 2.0 * np.exp(-1j * omega * reset)) ** 2
-    output = np.trapezoid(_on_grid(integrator, grid) * samples * pole, grid)
+    # Integrator output at each crossing, less the reset sample
+    running = np.sqrt(_on_grid(integrator, grid) * pole)
+    frozen = np.sqrt(_on_grid(reset, grid))
+    integrator_fall = running * np.exp(-1j * omega * fall) - frozen * np.exp(-1j * omega * opened)
+    integrator_rest = running * (np.exp(-1j * omega * rise) - np.exp(-1j * omega * fall))
 
-    return CrossingNoise(1e3 * math.sqrt(current), 1e3 * math.sqrt(output), 1e3 * math.sqrt(current + output))
+    def integral(values):
+        return float(np.trapezoid(values, grid))
+
+    # Variances of the summed deviation and of its two parts
+    current = integral(np.abs(2 * source_fall + source_rest) ** 2 + np.abs(sink_rest) ** 2)
+    output = integral(np.abs(2 * integrator_fall + integrator_rest) ** 2)
+    fall_variance = integral(np.abs(source_fall) ** 2 + np.abs(integrator_fall) ** 2)
+    rest_variance = integral(np.abs(source_rest) ** 2 + np.abs(sink_rest) ** 2 + np.abs(integrator_rest) ** 2)
+    covariance = integral(np.real(source_fall * np.conj(source_rest) + integrator_fall * np.conj(integrator_rest)))
+    scale = math.sqrt(fall_variance * rest_variance)
+    correlation = min(1.0, max(-1.0, covariance / scale)) if scale > 0 else 0.0
+    return CrossingNoise(1e3 * math.sqrt(current), 1e3 * math.sqrt(output), 1e3 * math.sqrt(current + output),
+                         1e3 * math.sqrt(fall_variance), 1e3 * math.sqrt(rest_variance), correlation)

@@ -105,3 +105,18 @@ def test_missing_netlist_fails(tmp_path):
     assert result.returncode != 0
     assert "merge_fingers" in result.stderr
     assert not (tmp_path / "out.spice").exists()
+
+
+@pytest.mark.parametrize("lines", [
+    ["X0 sum irst sum vdda sg13_hv_pmos ad=1.2p pd=7u as=0 ps=0 w=5u l=0.4u",
+     "X1 sum irst sum vdda sg13_hv_pmos ad=2.4p pd=14u as=0 ps=0 w=5u l=0.4u"],
+    ["X0 sum irst sum vdda sg13_hv_pmos ad=0 pd=0 as=3.6p ps=21u w=10u l=0.4u"],
+])
+def test_a_self_shorted_dummy_splits_its_junctions_evenly(lines):
+    [words] = devices(merge_text(netlist(*lines))[0])
+    values = parameters(words)
+    assert words[1] == words[3] == "sum"
+    assert float(values["ad"]) == pytest.approx(1.8e-12)
+    assert float(values["as"]) == pytest.approx(1.8e-12)
+    assert float(values["pd"]) == pytest.approx(10.5e-6)
+    assert float(values["ps"]) == pytest.approx(10.5e-6)

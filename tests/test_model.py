@@ -106,7 +106,7 @@ def test_ramp_noise_spreads_the_codes(tmp_path):
     params.write_text(text)
     quiet = tmp_path / "quiet.txt"
     quiet.write_text(text)
-    params.write_text(text.replace("ramp_noise 1.7 0.0", "ramp_noise 1.7 2.734375"))
+    params.write_text(text.replace("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.0 2.734375 0.0"))
     codes = {}
     for name, path in (("noisy", params), ("quiet", quiet)):
         result = run([f"+params={path}", f"+out={name}.txt", "+mode=sweep", "+start=1.70068", "+stop=1.70068",
@@ -116,6 +116,31 @@ def test_ramp_noise_spreads_the_codes(tmp_path):
     print(f"codes read: {codes}")
     assert len(codes["quiet"]) == 1
     assert len(codes["noisy"]) >= 3
+
+
+def code_spread(folder, name, text):
+    """Standard deviation of the codes of one level, 400 noisy conversions."""
+    path = folder / f"{name}.txt"
+    path.write_text(text)
+    result = run([f"+params={path}", f"+out={name}_out.txt", "+mode=sweep", "+start=1.70068", "+stop=1.70068",
+                  "+points=400", "+noise=1", "+seed=7"], folder)
+    assert result.returncode == 0, "model_tb failed"
+    codes = [row["code"] for row in records(folder / f"{name}_out.txt")]
+    mean = sum(codes) / len(codes)
+    return (sum((code - mean) ** 2 for code in codes) / len(codes)) ** 0.5
+
+
+def test_ramp_noise_at_the_fall_crossing_moves_both_crossings(tmp_path):
+    # One LSB at the fall crossing and one after it: correlated, the rise moves by twice the
+    # fall and the codes spread by 1.5 LSB; anti-correlated, the rise stays and they spread by 0.5
+    text = IDEAL.read_text().replace("comparator_noise_mv 0.041", "comparator_noise_mv 0.0")
+    spreads = {}
+    for name, correlation in (("together", 1.0), ("against", -1.0)):
+        spreads[name] = code_spread(tmp_path, name, text.replace(
+            "ramp_noise 1.7 0.0 0.0 0.0", f"ramp_noise 1.7 1.3671875 1.3671875 {correlation}"))
+    print(f"code spreads: {spreads}")
+    assert spreads["together"] == pytest.approx(1.5, rel=0.15)
+    assert spreads["against"] == pytest.approx(0.5, rel=0.25)
 
 
 def test_seeds(tmp_path):
@@ -139,10 +164,12 @@ def test_seeds(tmp_path):
     ("sampler 1.7 0.0 1.0\n", "", "the sampler table needs at least 1 line"),
     ("sampler 1.7 0.0 1.0", "sampler 1.7 0.0", "line 8: sampler needs LEVEL_V PEDESTAL_MV PLATE_GAIN"),
     ("sampler 1.7 0.0 1.0", "sampler 1.7 0.0 -1.0", "line 8: the plate gain must be positive"),
-    ("ramp_noise 1.7 0.0\n", "", "the ramp_noise table needs at least 1 line"),
-    ("ramp_noise 1.7 0.0", "ramp_noise 1.7 -0.1", "line 9: the ramp noise is negative"),
+    ("ramp_noise 1.7 0.0 0.0 0.0\n", "", "the ramp_noise table needs at least 1 line"),
+    ("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.0 -0.1 0.0", "line 9: the ramp noise is negative"),
+    ("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.1 0.1 1.5", "line 9: the ramp noise correlation lies outside"),
+    ("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.0", "line 9: ramp_noise needs LEVEL_V FALL_MV REST_MV CORRELATION"),
 ], ids=["garbled", "missing_scalar", "unknown_key", "short_line", "descending", "no_delay", "no_sampler",
-        "short_sampler", "negative_gain", "no_ramp_noise", "negative_noise"])
+        "short_sampler", "negative_gain", "no_ramp_noise", "negative_noise", "correlation", "short_noise"])
 def test_bad_params(tmp_path, old, new, message):
     assert old in IDEAL.read_text()
     params = tmp_path / "params.txt"

@@ -88,8 +88,8 @@ def test_plate_gain_change_scales_the_offset_in_the_sampler_share():
 
 def test_noise_at_is_input_referred():
     print("the summed deviation at both crossings is twice the input-referred noise")
-    table = [(1.0, model_run.ramp_noise.CrossingNoise(0.6, 0.3, 0.8)),
-             (2.4, model_run.ramp_noise.CrossingNoise(0.4, 0.3, 0.6))]
+    table = [(1.0, model_run.ramp_noise.CrossingNoise(0.6, 0.3, 0.8, 0.3, 0.2, 0.0)),
+             (2.4, model_run.ramp_noise.CrossingNoise(0.4, 0.3, 0.6, 0.2, 0.2, 0.0))]
     total, current, integrator = model.noise_at({"ramp_noise": table}, 1.7)
     assert total == pytest.approx(0.35)
     assert current == pytest.approx(0.25)
