@@ -12,6 +12,10 @@ xmb_tail2 tail ib vssa vssa sg13_hv_nmos w=36u l=2u ng=9
 * input pair, gm/ID 9, L 1.5u: 1 uA/um, 72 um2 for 1.2 mV of pair offset
 xmi_p outn inp tail vssa sg13_hv_nmos w=48u l=1.5u ng=12
 xmi_n outp inn tail vssa sg13_hv_nmos w=48u l=1.5u ng=12
+* The pair's end dummies: one finger at each end of its diffusion, at its gate pitch, so that no
+* input finger sits at a diffusion edge. Gate and outer strip at vssa hold them off; the inner
+* strip is the end unit's tail strip.
+xmi_dummy tail vssa vssa vssa sg13_hv_nmos w=8u l=1.5u ng=2
 
 * diode loads clamp the preamplifier swing, gm/ID about 3, gain about 4 (24 um2 for matching)
 xml_p outn outn vdda vdda sg13_hv_pmos w=12u l=2u ng=3

@@ -4,8 +4,7 @@
 from draw import METAL1, NWELL, TGO, Block, output_path, diffusion
 
 DEVICES = {
-    "n_pair": ("sg13_hv_nmos", "w 4 l 1.5 nf 24 topc 0 botc 1"),
-    "n_pair_dummy": ("sg13_hv_nmos", "w 4 l 1.5 nf 2 conn_gates 1 topc 1 botc 0"),
+    "n_pair": ("sg13_hv_nmos", "w 4 l 1.5 nf 26 topc 0 botc 1"),
     "n_tail": ("sg13_hv_nmos", "w 4 l 2 nf 10 conn_gates 1 topc 1 botc 0"),
     "n_bias": ("sg13_hv_nmos", "w 4 l 2 nf 1 topc 1 botc 0"),
     "n_sink": ("sg13_hv_nmos", "w 4 l 4 nf 6 conn_gates 1 topc 1 botc 0"),
@@ -44,23 +43,24 @@ Y_TIE_A, Y_PAIR, Y_TIE_B, Y_BIAS, Y_PMOS, Y_TIE_N = 0.6, 3.6, 9.0, 10.0, 17.6, 2
 Y_INN, Y_INP = 1.7, 2.5
 Y_TAIL, Y_OUTN, Y_OUTP = Y_PAIR + 0.8, Y_PAIR + 2.0, Y_PAIR + 3.2
 Y_GATE_OUTN, Y_GATE_OUTP = Y_PMOS - 2.1, Y_PMOS - 1.3
-WIDTH = 90.0
 
-# Place the input pair between its dummies, at the pair's own gate pitch
+# Place the input pair as one 26-finger device whose outer fingers 0 and 25 are its dummies,
+# so that the dummies sit on the pair's own diffusion at its gate pitch and no active finger
+# reaches a diffusion edge
 X_LEFT = 2.0
-dummy_left = block.place("n_pair_dummy", X_LEFT, Y_PAIR)
-pair = block.place("n_pair", dummy_left.x1 + 1.2, Y_PAIR)
-dummy_right = block.place("n_pair_dummy", pair.x1 + 1.2, Y_PAIR)
-X_CENTRE = pair.strip(12)
+pair = block.place("n_pair", X_LEFT, Y_PAIR)
+X_CENTRE = pair.strip(13)
 
 # Place the bias row under the loads: the ib diode, the bleeds of outn and outp, and the tail between them
 tail = block.place("n_tail", X_CENTRE - width("n_tail") / 2, Y_BIAS)
 bleed_outp = block.place("n_bias", tail.x1 + 1.2, Y_BIAS)
 bleed_outn = block.place("n_bias", tail.x0 - 1.2 - width("n_bias"), Y_BIAS)
 diode = block.place("n_bias", bleed_outn.x0 - 1.2 - width("n_bias"), Y_BIAS)
+X_OUTN, X_OUTP = bleed_outn.strip(1), bleed_outp.strip(0)
 
 # Place the gain stage and the inverters in the right column, beside out
-X_RIGHT = dummy_right.x1 + 2.6
+X_RIGHT = pair.x1 + 2.6
+WIDTH = X_RIGHT + 29.2
 sink = block.place("n_sink", X_RIGHT, Y_PAIR)
 clamp = block.place("n_clamp", X_RIGHT + 1.0, Y_BIAS)
 first = block.place("n_first", clamp.x1 + 1.2, Y_BIAS + 3.0)
@@ -84,30 +84,36 @@ tie(1.4, WIDTH - 1.4, Y_TIE_N, "n")
 for x in (0.9, WIDTH - 0.9):
     box(METAL1, x - 0.15, Y_TIE_A, x + 0.15, Y_TIE_B)
 
-# Wire the pair's dummies to vssa: gate strap, sources and drains all run up to the tie
-for dummy in (dummy_left, dummy_right):
-    dummy.widen(dummy.strip(0), dummy.strip(2), "top")
-    dummy.to_tie(0, Y_TIE_B)
-    dummy.to_tie(1, Y_TIE_B)
-
-# Group the pair's gates in common centroid. Each drain strip feeds two fingers, in the order
-# A B B A A B B A A B B A, with A for xmi_p (inp, outn) and B for xmi_n (inn, outp).
-PATTERN = "ABBAABBAABBA"
+# Group the pair's gates in common centroid. Unit k is fingers 2k+1 and 2k+2 on drain strip
+# 2k+2, with tail on the strips between units, in the order A B B A B A A B B A A B, with A for
+# xmi_p (inp, outn) and B for xmi_n (inn, outp). A holds units 0, 3, 5, 6, 9 and 10 and B units
+# 1, 2, 4, 7, 8 and 11, so both position sums are 33 (common centroid), and each side has one
+# unit at a row end, beside a dummy.
+PATTERN = "ABBABAABBAAB"
 groups = []
 for index, side in enumerate(PATTERN):
     if groups and groups[-1][0] == side:
-        groups[-1][1].extend([2 * index, 2 * index + 1])
+        groups[-1][1].extend([2 * index + 1, 2 * index + 2])
     else:
-        groups.append((side, [2 * index, 2 * index + 1]))
+        groups.append((side, [2 * index + 1, 2 * index + 2]))
 gate_groups(pair, [(Y_INP, [fingers for side, fingers in groups if side == "A"]),
                    (Y_INN, [fingers for side, fingers in groups if side == "B"])])
-hwire(2, pair.gate(0), pair.gate(23), Y_INP)
-hwire(2, pair.gate(0), pair.gate(23), Y_INN)
+hwire(2, pair.gate(1), pair.gate(24), Y_INP)
+hwire(2, pair.gate(1), pair.gate(24), Y_INN)
 
 # Wire the pair's sources to tail and its drains to outn (A) and outp (B)
-pair.track(0, Y_TAIL)
-pair.track(1, Y_OUTN, strips=[pair.strip(2 * k + 1) for k, side in enumerate(PATTERN) if side == "A"])
-pair.track(1, Y_OUTP, strips=[pair.strip(2 * k + 1) for k, side in enumerate(PATTERN) if side == "B"])
+pair.track(1, Y_TAIL)
+pair.track(0, Y_OUTN, x0=X_OUTN, strips=[pair.strip(2 * k + 2) for k, side in enumerate(PATTERN) if side == "A"])
+pair.track(0, Y_OUTP, x1=X_OUTP, strips=[pair.strip(2 * k + 2) for k, side in enumerate(PATTERN) if side == "B"])
+
+# Hold the dummies off: each one's gate strap down to the substrate tie under the pair, and its
+# outer strip up to the tie over it. Its inner strip is the end unit's tail strip, so it stays
+# an off device from tail to vssa, with no net on both of its sides.
+for finger, outer in ((0, 0), (25, 26)):
+    x = pair.gate(finger)
+    pair.widen(x - 0.48, x + 0.48, "bottom")
+    block.stub(x, Y_TIE_A, pair.gate_y("bottom"))
+    block.extend(pair.strip(outer), pair.y1 - 0.2, Y_TIE_B)
 
 # Run inp and inn as a matched pair: two Metal3 lines of equal length up from the bottom edge,
 # either side of the pair's centre. inn drops to its track lower down and runs on to the same end.
@@ -137,7 +143,6 @@ for x in (tail.strip(1), tail.strip(9)):
     via(x, Y_TAIL_BIAS, 2)
 
 # Run outn and outp up through the bleeds' drains, which face the tail from either side
-X_OUTN, X_OUTP = bleed_outn.strip(1), bleed_outp.strip(0)
 Y_BLEED = Y_BIAS + 2.0
 for x in (X_OUTN, X_OUTP):
     via(x, Y_BLEED, 1, 3)
