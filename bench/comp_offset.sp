@@ -1,4 +1,8 @@
-* comparator offset at 1.70 V
+* comparator offset at 1.70 V, from the pulse at cmp after level_down as the controller counts it
+
+* cmp is loaded as the controller's input: the D pins of its two synchronisers' first stages
+* (1.55 fF each for sg13g2_dfrbp_1 in the kit's typical Liberty) and their wire, 10 fF, as the
+* controller's constraints load each of its ports.
 
 * supplies and bench levels
 vdda vdda 0 {vdd}
@@ -17,18 +21,18 @@ xload_int ib_int ib_int 0 0 sg13_hv_nmos w=4u l=2u
 xload_vtoi ib_vtoi ib_vtoi 0 0 sg13_hv_nmos w=4u l=2u
 xcomp inp inn out ib_comp vdda 0 comparator
 xdown out cmp vdda vddd 0 level_down
+cin cmp 0 10f
 
-.save v(vdda) v(out)
+.save v(vddd) v(cmp)
 
 .control
-* A 1 ns step limit reads the same offset as 0.25 ns within 0.004 mV
+* A 1 ns step limit reads the same offset at cmp as 0.25 ns within 0.005 mV
 tran 0.2n 4900n 0 1n
 
-let out_mid = v(vdda)[0] / 2
-
-* find the pulse edges after the fall starts
-meas tran edge_start when v(out)=$&out_mid rise=1 td=500n
-meas tran edge_end when v(out)=$&out_mid fall=1 td=500n
+* find the pulse edges at the controller's input threshold, half of vddd, after the fall starts
+let cmp_threshold = v(vddd)[0] / 2
+meas tran edge_start when v(cmp)=$&cmp_threshold rise=1 td=500n
+meas tran edge_end when v(cmp)=$&cmp_threshold fall=1 td=500n
 
 * compare the width with the ideal 2880 ns at 0.546875 mV/ns
 let width = (edge_end - edge_start) * 1e9

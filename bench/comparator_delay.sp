@@ -1,4 +1,4 @@
-* comparator crossing delays at 1.70 V
+* comparator crossing delays at 1.70 V, timed at cmp after level_down as the controller sees them
 
 * supplies and bench levels
 vdda vdda 0 {vdd}
@@ -14,20 +14,22 @@ rcm vcm_source inn 1k
 
 xcomp inp inn out ib vdda 0 comparator
 
-* level_down's input inverter as the load on out
-xload_n down out 0 0 sg13_hv_nmos w=1u l=0.45u
-xload_p down out vddd vddd sg13_hv_pmos w=2.5u l=0.4u
+* level_down takes out to the controller's 1.2 V domain. cmp is loaded as the controller's
+* input: the D pins of its two synchronisers' first stages (1.55 fF each for sg13g2_dfrbp_1 in
+* the kit's typical Liberty) and their wire, 10 fF, as the controller's constraints load each
+* of its ports.
+xdown out cmp vdda vddd 0 level_down
+cin cmp 0 10f
 
-.save v(vdda) v(out)
+.save v(vddd) v(cmp)
 
 .control
 tran 0.2n 4900n 0 0.5n
 
-let out_mid = v(vdda)[0] / 2
-
-* find the output edges after the fall starts
-meas tran edge_fall when v(out)=$&out_mid rise=1 td=500n
-meas tran edge_rise when v(out)=$&out_mid fall=1 td=3400n
+* find the edges at the controller's input threshold, half of vddd, after the fall starts
+let cmp_threshold = v(vddd)[0] / 2
+meas tran edge_fall when v(cmp)=$&cmp_threshold rise=1 td=500n
+meas tran edge_rise when v(cmp)=$&cmp_threshold fall=1 td=3400n
 
 * subtract the ideal crossings of 1.5 V at 0.546875 mV/ns
 let delay_fall = edge_fall * 1e9 - 1930.0

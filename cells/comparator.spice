@@ -40,11 +40,12 @@ xmk_high gain gain mirror vssa sg13_hv_nmos w=8u l=0.45u ng=2
 
 * The first stage is a 1/12 copy of the mirror diode, loaded by 1/24 copies of xmg_p
 * and xmg_r, so that it trips where the gain stage balances at every corner. The load
-* is drawn 1.25 times wider, which sets the trip just above the balance point and
-* evens out the two crossing delays.
+* is drawn 1.28 times wider, which sets the trip just above the balance point and
+* centres the rise and fall delay difference at cmp, after level_down, over the corners
+* (Magic draws widths in steps of 0.01u, and one step moves it by 0.15 to 0.2 ns).
 xmv1_n mid gain vssa vssa sg13_hv_nmos w=1u l=4u ng=1
-xmv1_pp mid outp vdda vdda sg13_hv_pmos w=0.625u l=2u ng=1
-xmv1_pn mid outn vdda vdda sg13_hv_pmos w=0.625u l=2u ng=1
+xmv1_pp mid outp vdda vdda sg13_hv_pmos w=0.64u l=2u ng=1
+xmv1_pn mid outn vdda vdda sg13_hv_pmos w=0.64u l=2u ng=1
 
 * output inverter
 xmv2_n out mid vssa vssa sg13_hv_nmos w=2u l=0.45u ng=1

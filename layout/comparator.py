@@ -13,7 +13,7 @@ DEVICES = {
     "n_out": ("sg13_hv_nmos", "w 2 l 0.45 nf 1 topc 1 botc 0"),
     "p_load": ("sg13_hv_pmos", "w 4 l 2 nf 6 topc 0 botc 1"),
     "p_gain": ("sg13_hv_pmos", "w 4 l 2 nf 6 topc 0 botc 1"),
-    "p_first": ("sg13_hv_pmos", "w 0.625 l 2 nf 2 topc 0 botc 1"),
+    "p_first": ("sg13_hv_pmos", "w 0.64 l 2 nf 2 topc 0 botc 1"),
     "p_out": ("sg13_hv_pmos", "w 2.5 l 0.4 nf 2 conn_gates 1 topc 0 botc 1"),
 }
 
