@@ -24,6 +24,12 @@ xload_timed_int ib_timed_int ib_timed_int 0 0 sg13_hv_nmos w=4u l=2u
 xload_timed_vtoi ib_timed_vtoi ib_timed_vtoi 0 0 sg13_hv_nmos w=4u l=2u
 xcomp_timed top vcm_timed out_timed ib_timed vdda 0 comparator
 xdown_timed out_timed cmp_timed vdda vddd 0 level_down
+cin_timed cmp_timed 0 10f
+
+* estimated routes into the comparator's inputs and from its output, with top low and topb high
+.include $ROOT/cells/route_loads.spice
+xroute_inputs top vcm_timed 0 vdda 0 route_inputs
+xroute_output out_timed 0 route_output
 
 .control
 save v(vddd) v(cmp_timed) v(xcomp.mid) v(xcomp.gain) v(vdda)

@@ -27,6 +27,8 @@ xload_low_vtoi ib_low_vtoi ib_low_vtoi 0 0 sg13_hv_nmos w=4u l=2u
 xcomp_low inp_low inn_low out_low ib_low vdda 0 comparator
 xdown_low out_low cmp_low vdda vddd 0 level_down
 cin_low cmp_low 0 10f
+xroute_inputs_low inp_low inn_low 0 vdda 0 route_inputs
+xroute_output_low out_low 0 route_output
 
 * 1.70 V history
 rtop_middle top_middle inp_middle 1k
@@ -38,6 +40,8 @@ xload_middle_vtoi ib_middle_vtoi ib_middle_vtoi 0 0 sg13_hv_nmos w=4u l=2u
 xcomp_middle inp_middle inn_middle out_middle ib_middle vdda 0 comparator
 xdown_middle out_middle cmp_middle vdda vddd 0 level_down
 cin_middle cmp_middle 0 10f
+xroute_inputs_middle inp_middle inn_middle 0 vdda 0 route_inputs
+xroute_output_middle out_middle 0 route_output
 
 * 2.35 V history
 rtop_high top_high inp_high 1k
@@ -49,6 +53,11 @@ xload_high_vtoi ib_high_vtoi ib_high_vtoi 0 0 sg13_hv_nmos w=4u l=2u
 xcomp_high inp_high inn_high out_high ib_high vdda 0 comparator
 xdown_high out_high cmp_high vdda vddd 0 level_down
 cin_high cmp_high 0 10f
+xroute_inputs_high inp_high inn_high 0 vdda 0 route_inputs
+xroute_output_high out_high 0 route_output
+
+* estimated routes into the comparator's inputs and from its output, with top low and topb high
+.include $ROOT/cells/route_loads.spice
 
 .save v(vddd) v(cmp_low) v(cmp_middle) v(cmp_high)
 

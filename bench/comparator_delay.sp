@@ -21,6 +21,11 @@ xcomp inp inn out ib vdda 0 comparator
 xdown out cmp vdda vddd 0 level_down
 cin cmp 0 10f
 
+* estimated routes into the comparator's inputs and from its output, with top low and topb high
+.include $ROOT/cells/route_loads.spice
+xroute_inputs inp inn 0 vdda 0 route_inputs
+xroute_output out 0 route_output
+
 .save v(vddd) v(cmp)
 
 .control

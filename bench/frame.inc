@@ -53,6 +53,8 @@ xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk_h xadc.trkb_h xadc.top_h xadc.
 + xadc.rmp_h xadc.rmpb_h xadc.dn_h xadc.dnb_h xadc.up_h xadc.upb_h xadc.trim0_h xadc.trim0b_h xadc.trim1_h
 + xadc.trim1b_h xadc.trim2_h xadc.trim2b_h xadc.trim3_h xadc.trim3b_h xadc.trim4_h xadc.trim4b_h xadc.trim5_h
 + xadc.trim5b_h xadc.iref xadc.cmp_h xadc.ib_comp xadc.ib_int xadc.ib_vtoi 0 lysramp_routes
+* cmp into the controller's input: its two synchronisers' first stages and their wire
+cin_ctrl cmp 0 10f
 xctrl clk rst_n cmp trk top irst rmp dn up valid over under
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ctrl

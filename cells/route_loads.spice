@@ -73,10 +73,14 @@ cw_trim5 trim5 vssa 20f
 cw_trim5b trim5b vssa 20f
 .ends route_trims
 
-* bias currents, iref and the comparator's output to level_down
-.subckt route_bias iref cmp ib_comp ib_int ib_vtoi vssa
+* comparator's output to level_down
+.subckt route_output out vssa
+cw_out out vssa 20f
+.ends route_output
+
+* bias currents and iref
+.subckt route_bias iref ib_comp ib_int ib_vtoi vssa
 cw_iref iref vssa 20f
-cw_cmp cmp vssa 20f
 cw_ib_comp ib_comp vssa 20f
 cw_ib_int ib_int vssa 20f
 cw_ib_vtoi ib_vtoi vssa 20f
@@ -91,5 +95,6 @@ xsum sum dn dnb vssa route_sum
 xinputs topp vcm top topb vssa route_inputs
 xphases trk trkb top topb irst irstb rmp rmpb dn dnb up upb vssa route_phases
 xtrims trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b vssa route_trims
-xbias iref cmp ib_comp ib_int ib_vtoi vssa route_bias
+xoutput cmp vssa route_output
+xbias iref ib_comp ib_int ib_vtoi vssa route_bias
 .ends lysramp_routes
