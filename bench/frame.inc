@@ -3,7 +3,7 @@
 * Supplies and levels rise from zero in 100 ns. The operating point with the controller's
 * bridges and the shifter latches powered does not converge, so the run starts unpowered
 * and the clock starts at 9 us, once the ramp mirrors have settled: with the 100 ns supply edge
-* the extracted ramp_source's currents are within 0.02% of their final values 8.5 us after the
+* the extracted ramp_source's currents are within 0.02% of their final values 5.9 us after the
 * start at slow_hot, the slowest corner.
 vdda_src vdda 0 pwl(0 0 100n {vdd})
 vddd_src vddd 0 pwl(0 0 100n {vddd})

@@ -24,8 +24,9 @@ rirstb_a low irstb_a 1k
 ibias_a vdda ibias_a dc 10u
 xbias_a ibias_a ib_comp_a ib_int_a ib_vtoi_a vdda 0 bias
 xcore_a sum_a ramp_a vcm_a vstart_a irst_a irstb_a ib_int_a vdda 0 ramp_core
-iref_a vdda iref_a dc 2.5u
-xsource_a iref_a sum_a low high low high vcm_a vdda 0 ramp_source
+iref_a iref_a 0 dc 10u
+ipcas_a pcas_a 0 dc 2.5u
+xsource_a iref_a pcas_a sum_a low high low high vcm_a vdda 0 ramp_source
 xsampler_a vcm_a ramp_a top_a low high low high low high vcm_a vdda 0 sampler
 rbleed_a top_a rest 1e9
 xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
@@ -41,8 +42,9 @@ rirstb high irstb 1k
 ibias vdda ibias dc 10u
 xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
 xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
-iref vdda iref dc 2.5u
-xsource iref sum low high low high vcm vdda 0 ramp_source
+iref iref 0 dc 10u
+ipcas pcas 0 dc 2.5u
+xsource iref pcas sum low high low high vcm vdda 0 ramp_source
 xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
 rbleed top rest 1e9
 xcomp top vcm out ib_comp vdda 0 comparator

@@ -69,9 +69,9 @@ xup_trim5 trim5 trim5_h trim5b_h vdda vddd 0 level_up
 * ramp generator
 xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
 xvtoi vref trim0_h trim0b_h trim1_h trim1b_h trim2_h trim2b_h trim3_h trim3b_h trim4_h trim4b_h
-+ trim5_h trim5b_h ib_vtoi iref vdda 0 vtoi
-viref iref iref_load 0
-xsource iref_load sum dn_h dnb_h up_h upb_h vcm vdda 0 ramp_source
++ trim5_h trim5b_h ib_vtoi iref pcas vdda 0 vtoi
+viref iref_load iref 0
+xsource iref_load pcas sum dn_h dnb_h up_h upb_h vcm vdda 0 ramp_source
 xcore sum ramp vcm vstart irst_h irstb_h ib_int vdda 0 ramp_core
 
 * load: sampler and comparator, comparator output into 20 fF

@@ -3,8 +3,10 @@
 * supplies
 vdda vdda 0 {vdd}
 
-* iref from a bench current source, as the V-to-I converter's cascoded PMOS output feeds it
-iref_src vdda iref dc 2.5u
+* iref and pcas drawn by bench current sinks, as the V-to-I converter's follower and cascode
+* bias draw them
+iref_src iref 0 dc 10u
+ipcas_src pcas 0 dc 2.5u
 
 * sum held at vcm as the integrator's virtual ground holds it, vcm through 50 Ohm
 vsum sum 0 1.5
@@ -21,7 +23,7 @@ rdnb dnb_in dnb 1k
 rup up_in up 1k
 rupb upb_in upb 1k
 
-xdut iref sum dn dnb up upb vcm vdda 0 ramp_source
+xdut iref pcas sum dn dnb up upb vcm vdda 0 ramp_source
 
 .control
 * read the vdda level for the steering sources

@@ -33,8 +33,8 @@ vtrim5b trim5b 0 {vdd * (1 - floor(trim_code / 32) + 2 * floor(trim_code / 64))}
 + trim4 trim4b trim5 trim5b ib_comp ib_int
 ibias vdda ibias dc 10u
 xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
-xvtoi vref trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b ib_vtoi iref vdda 0 vtoi
-xsource iref sum dn dnb up upb vcm vdda 0 ramp_source
+xvtoi vref trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b ib_vtoi iref pcas vdda 0 vtoi
+xsource iref pcas sum dn dnb up upb vcm vdda 0 ramp_source
 .ends source_leg
 
 * Source and sink noise currents into sum, held at vcm as the integrator holds it. Each

@@ -57,10 +57,10 @@ xup_trim5 trim5_in trim5 trim5b vdda vddd 0 level_up
 * ramp generator, with the vtoi output and the sink currents probed
 xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
 xvtoi vref trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b
-+ ib_vtoi iref vdda 0 vtoi
-vprobe iref iref_source 0
++ ib_vtoi iref pcas vdda 0 vtoi
+vprobe iref_source iref 0
 vsink vcm vcm_idle 0
-xsource iref_source sum dn dnb up upb vcm_idle vdda 0 ramp_source
+xsource iref_source pcas sum dn dnb up upb vcm_idle vdda 0 ramp_source
 xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
 
 * comparator bias leg as the bias block's real load

@@ -24,9 +24,9 @@ rt5b high t5b 1k
 
 * bias, converter and its ramp_source load, both sources steered into vcm
 xbias ibias ib_comp ib_int ib_vtoi vdda 0 bias
-xdut vref t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b ib_vtoi iref vdda 0 vtoi
-viref iref iref_load 0
-xsource iref_load sum low high low high vcm vdda 0 ramp_source
+xdut vref t0 t0b t1 t1b t2 t2b t3 t3b t4 t4b t5 t5b ib_vtoi iref pcas vdda 0 vtoi
+viref iref_load iref 0
+xsource iref_load pcas sum low high low high vcm vdda 0 ramp_source
 vcm_src vcm_in 0 1.5
 rcm vcm_in vcm 1k
 vsum_src sum_in 0 1.5

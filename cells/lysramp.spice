@@ -27,8 +27,8 @@ xdown cmp_h cmp vdda vddd vssa level_down
 * ramp generator
 xbias ibias ib_comp ib_int ib_vtoi vdda vssa bias
 xvtoi vref trim0_h trim0b_h trim1_h trim1b_h trim2_h trim2b_h trim3_h trim3b_h trim4_h trim4b_h
-+ trim5_h trim5b_h ib_vtoi iref vdda vssa vtoi
-xsource iref sum dn_h dnb_h up_h upb_h vcm vdda vssa ramp_source
++ trim5_h trim5b_h ib_vtoi iref pcas vdda vssa vtoi
+xsource iref pcas sum dn_h dnb_h up_h upb_h vcm vdda vssa ramp_source
 xcore sum ramp vcm vstart irst_h irstb_h ib_int vdda vssa ramp_core
 
 * Estimated loads of the routes between blocks, which stay until the macro is assembled. The
@@ -61,6 +61,7 @@ cw_trim4b trim4b_h vssa 20f
 cw_trim5 trim5_h vssa 20f
 cw_trim5b trim5b_h vssa 20f
 cw_iref iref vssa 20f
+cw_pcas pcas vssa 20f
 cw_cmp_h cmp_h vssa 20f
 cw_ib_comp ib_comp vssa 20f
 cw_ib_int ib_int vssa 20f

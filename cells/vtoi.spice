@@ -1,7 +1,7 @@
 * vtoi: trimmed voltage-to-current converter
 
 .subckt vtoi vref trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b
-+ ib iref vdda vssa
++ ib iref pcas vdda vssa
 
 * bias diode, gm/ID 8, L 2u: 1.2 uA/um
 xmn_bias ib ib vssa vssa sg13_hv_nmos w=8u l=2u ng=2
@@ -29,8 +29,10 @@ xmp_source gate pbias vdda vdda sg13_hv_pmos w=14u l=1u ng=2
 xcc first miller cap_cmim w=25.7u l=25.7u
 xrz miller gate vssa rppd w=1u l=58u
 
-* follower, gm/ID 12, L 1u: 0.93 uA/um
-xmn_follow drain gate fb vssa sg13_hv_nmos w=12u l=1u ng=2
+* Follower, gm/ID 12, L 1u: 0.93 uA/um. Its drain draws the 10 uA straight from ramp_source's
+* cascoded PMOS reference diode, so vtoi adds no mirror stage to the ramp's noise. At ss, -40 C
+* and 3.0 V that diode leaves the drain 0.35 V above fb, twice the follower's saturation voltage.
+xmn_follow iref gate fb vssa sg13_hv_nmos w=12u l=1u ng=2
 
 * rhigh share for TC, 9.23 kOhm
 xr_tc fb top vssa rhigh w=1u l=6.14u
@@ -60,17 +62,7 @@ xmn_trim2 seg2 trim2b seg1 vssa sg13_hv_nmos w=40u l=0.45u ng=8
 xmn_trim1 seg1 trim1b seg0 vssa sg13_hv_nmos w=40u l=0.45u ng=8
 xmn_trim0 seg0 trim0b vssa vssa sg13_hv_nmos w=40u l=0.45u ng=8
 
-* cascode bias, 2.5 uA, long PMOS diode to sit one saturation voltage above the mirror
+* cascode bias current for ramp_source's pcas diode, 2.5 uA
 xmn_cbias pcas ib vssa vssa sg13_hv_nmos w=2u l=2u ng=1
-xmp_cbias pcas pcas vdda vdda sg13_hv_pmos w=2u l=7u ng=1
-
-* Low-voltage cascode mirror. A stacked-diode cascode would put the follower drain
-* below its source at 3.0 V and -40 C.
-xmp_diode inner drain vdda vdda sg13_hv_pmos w=28u l=2u ng=4
-xmp_diode_cas drain pcas inner vdda sg13_hv_pmos w=24u l=1u ng=4
-
-* output, 2.5 uA
-xmp_out outer drain vdda vdda sg13_hv_pmos w=7u l=2u ng=1
-xmp_out_cas iref pcas outer vdda sg13_hv_pmos w=6u l=1u ng=1
 
 .ends vtoi

@@ -5,16 +5,14 @@ from draw import METAL1, METAL2, METAL3, NWELL, TGO, Block, output_path
 
 DEVICES = {
     "p_mirror": ("sg13_hv_pmos", "w 6.5 l 12 nf 1 topc 0 botc 1"),
-    "p_ref": ("sg13_hv_pmos", "w 4.33 l 12 nf 1 topc 0 botc 1"),
-    "p_ref_dummy": ("sg13_hv_pmos", "w 4.33 l 12 nf 1 topc 1 botc 0"),
+    "p_ref": ("sg13_hv_pmos", "w 5.74 l 12 nf 1 topc 0 botc 1"),
     "p_cas": ("sg13_hv_pmos", "w 3 l 1 nf 1 topc 1 botc 0"),
-    "p_ref_cas": ("sg13_hv_pmos", "w 6 l 1 nf 1 topc 1 botc 0"),
+    "p_ref_cas": ("sg13_hv_pmos", "w 6 l 1 nf 4 topc 1 botc 0"),
     "p_ncas": ("sg13_hv_pmos", "w 7 l 11 nf 1 topc 0 botc 1"),
     "p_pcas": ("sg13_hv_pmos", "w 1 l 7 nf 1 topc 1 botc 0"),
     "p_switch": ("sg13_hv_pmos", "w 1 l 0.4 nf 2 topc 1 botc 1"),
     "n_mirror": ("sg13_hv_nmos", "w 3.5 l 11 nf 1 topc 1 botc 0"),
     "n_cas": ("sg13_hv_nmos", "w 1 l 1 nf 1 topc 0 botc 1"),
-    "n_input": ("sg13_hv_nmos", "w 4 l 8 nf 6 conn_gates 1 topc 0 botc 1"),
     "n_ncas": ("sg13_hv_nmos", "w 1 l 20 nf 1 topc 0 botc 1"),
     "n_switch": ("sg13_hv_nmos", "w 1 l 0.45 nf 2 topc 1 botc 1"),
 }
@@ -48,7 +46,7 @@ Y_N_ROW, N_ROW_PITCH, N_LEVELS = 7.5, 4.7, 6
 Y_N_CAS = 36.1
 Y_NDIODE_N, Y_SINK, Y_TIE_MIDDLE = 37.9, 38.7, 39.7
 Y_NWELL_BOTTOM, Y_TIE_NWELL = 40.7, 41.6
-Y_NDIODE_P, Y_SRC, Y_GATE = 42.6, 43.4, 44.2
+Y_NDIODE_P, Y_SRC, Y_IREF = 42.6, 43.4, 44.2
 Y_P_CAS_TOP = 51.0
 Y_P_ROW, P_ROW_PITCH, P_LEVELS = 68.0, 7.7, 3
 Y_TIE_TOP, Y_NWELL_TOP = 75.7, 76.7
@@ -57,9 +55,9 @@ P_WIDTH, N_WIDTH, GAP = 12.68, 11.68, 1.0
 P_PITCH, N_PITCH = P_WIDTH + GAP, N_WIDTH + GAP
 X_RIGHT = X_ARRAY + 7 * P_PITCH + 1.2
 
-# Every level is common-centroid (A B B A) between dummies, with the reference leg at the
-# centre of level b. Each finger has its own diffusion, so a stack runs straight down its
-# column, and the right half mirrors the left.
+# Every level is common-centroid (A B B A) between dummies, with a finger of the reference leg
+# at its centre. Each finger has its own diffusion, so a stack runs straight down its column,
+# and the right half mirrors the left.
 P_COLUMNS = ["dummy", "src", "copy", "centre", "copy", "src", "dummy"]
 N_COLUMNS = ["dummy", "diode", "sink", "sink", "diode", "dummy"]
 
@@ -103,7 +101,7 @@ for level in range(P_LEVELS):
     y0 = Y_P_ROW - level * P_ROW_PITCH
     row = []
     for column, role in enumerate(P_COLUMNS):
-        key = "p_mirror" if role != "centre" else ("p_ref" if level == 1 else "p_ref_dummy")
+        key = "p_mirror" if role != "centre" else "p_ref"
         row.append(block.place(key, X_ARRAY + column * P_PITCH, y0))
     p_rows.append(row)
 
@@ -126,10 +124,11 @@ for column, role in enumerate(P_COLUMNS):
 # Join each level's gates in Metal1 across the active columns, and the levels down the centre
 for row in p_rows:
     row[1].widen(row[1].x0, row[5].x1, "bottom")
-X_GATE_TRUNK = p_centre(3)
-vwire(2, X_GATE_TRUNK, Y_GATE, p_rows[0][1].gate_y("bottom"))
+# The trunk runs 1 um left of the centre to clear the reference cascode's Metal2.
+X_IREF_TRUNK = p_centre(3) - 1.0
+vwire(2, X_IREF_TRUNK, Y_IREF, p_rows[0][1].gate_y("bottom"))
 for row in p_rows:
-    via(X_GATE_TRUNK, row[1].gate_y("bottom"), 1)
+    via(X_IREF_TRUNK, row[1].gate_y("bottom"), 1)
 
 # Short the end dummies and run their outer strips to both NWell ties
 for row in p_rows:
@@ -138,17 +137,14 @@ for row in p_rows:
 for x in (p_rows[0][0].strip(0), p_rows[0][6].strip(1)):
     box(METAL1, x - 0.15, Y_TIE_NWELL, x + 0.15, Y_TIE_TOP)
 
-# Take the reference leg's source up to the dummy above it, which sits on the tie
-reference = p_rows[1][3]
-dummy_above, dummy_below = p_rows[0][3], p_rows[2][3]
-dummy_above.short("top")
-dummy_below.short("top")
-block.extend(dummy_above.strip(0), dummy_above.y1, Y_TIE_TOP)
-block.extend(dummy_above.strip(1), dummy_above.y1, Y_TIE_TOP)
-X_REF_SOURCE, X_REF_DRAIN = reference.strip(0), reference.strip(1)
-vwire(2, X_REF_SOURCE, dummy_below.y0 + 2.0, dummy_above.y0 + 2.0)
-for device in (dummy_above, reference, dummy_below):
+# Join the reference leg's fingers, sources up to the tie on the left strip, drains on the right
+references = [row[3] for row in p_rows]
+X_REF_SOURCE, X_REF_DRAIN = references[0].strip(0), references[0].strip(1)
+block.extend(X_REF_SOURCE, references[0].y1 - 0.2, Y_TIE_TOP)
+vwire(2, X_REF_SOURCE, references[-1].y0 + 2.0, references[0].y0 + 2.0)
+for device in references:
     via(X_REF_SOURCE, device.y0 + 2.0, 1)
+    via(X_REF_DRAIN, device.y0 + 1.0, 1)
 
 # Place the PMOS cascodes under their stacks, tops in line for one pcas strap
 p_cascodes = {}
@@ -158,8 +154,13 @@ for column, role in enumerate(P_COLUMNS):
         device, source, drain = p_cascodes[column]
         jumper(source, p_rows[2][column].y0 + 0.3, device.y1 - 0.3)
         link(role, source, device.y1)
-ref_cas, _, ref_cas_drain = cascode("p_ref_cas", X_REF_DRAIN, p_centre(3), Y_P_CAS_TOP - 6.0)
-jumper(X_REF_DRAIN, reference.y0 + 1.0, ref_cas.y1 - 0.3)
+
+# Place the reference cascode under the leg with its last source strip under the drains, and
+# join its sources (strips 0, 2, 4) across it and to the leg
+ref_cas = block.place("p_ref_cas", X_REF_DRAIN - 0.15 - 4 * (block.lengths["p_ref_cas"] + 0.38), Y_P_CAS_TOP - 6.0)
+Y_REF_CAS_SOURCE = ref_cas.y1 - 1.0
+ref_cas.track(0, Y_REF_CAS_SOURCE)
+vwire(2, X_REF_DRAIN, Y_REF_CAS_SOURCE, references[0].y0 + 1.0)
 
 # Short the cascode dummies and tie them to the level c dummies above
 for column, x in ((0, p_rows[2][0].strip(1)), (6, p_rows[2][6].strip(0))):
@@ -173,9 +174,10 @@ first_cascode.widen(first_cascode.x0, p_cascodes[5][0].x1, "top")
 Y_PCAS = first_cascode.gate_y("top")
 X_PCAS_TAP = first_cascode.x0 + 0.3
 
-# Take the cascode drains down to the gate, src and ndiode lines
-block.extend(ref_cas_drain, ref_cas.y0 + 0.2, Y_GATE - 0.2)
-via(ref_cas_drain, Y_GATE, 1)
+# Take the cascode drains down to the iref, src and ndiode lines
+for index in (1, 3):
+    block.extend(ref_cas.strip(index), ref_cas.y0 + 0.2, Y_IREF - 0.2)
+    via(ref_cas.strip(index), Y_IREF, 1)
 for column, (device, source, drain) in p_cascodes.items():
     y = Y_SRC if P_COLUMNS[column] == "src" else Y_NDIODE_P
     block.extend(drain, device.y0 + 0.2, y - 0.2)
@@ -300,13 +302,13 @@ vwire(2, n_switch.gate(0), Y_UP, Y_UPB)
 hwire(2, n_switch.gate(0), X_RIGHT - 0.15, Y_UPB)
 hwire(2, n_switch.gate(1), X_RIGHT - 0.15, Y_UP)
 
-# Place the PMOS bias legs on the left: the ncas mirror (gate) and the pcas diode
-X_PCAS_RISER, X_GATE_RISER, X_NCAS_RISER = X_LEFT + 3.0, X_LEFT + 5.0, X_LEFT + 7.0
+# Place the PMOS bias legs on the left: the ncas mirror (iref) and the pcas diode
+X_PCAS_RISER, X_IREF_RISER, X_NCAS_RISER = X_LEFT + 3.0, X_LEFT + 5.0, X_LEFT + 7.0
 p_ncas = block.place("p_ncas", X_LEFT, 62.0)
 p_pcas = block.place("p_pcas", X_LEFT + 2.0, 55.0)
 block.extend(p_ncas.strip(0), p_ncas.y1 - 0.2, Y_TIE_TOP)
 p_ncas.widen(p_ncas.x0, p_ncas.x1, "bottom")
-via(X_GATE_RISER, p_ncas.gate_y("bottom"), 1, 3)
+via(X_IREF_RISER, p_ncas.gate_y("bottom"), 1, 3)
 Y_NCAS_UPPER = 65.0
 via(p_ncas.strip(1), Y_NCAS_UPPER, 1)
 hwire(2, X_NCAS_RISER, p_ncas.strip(1), Y_NCAS_UPPER)
@@ -316,50 +318,42 @@ p_pcas.widen(p_pcas.x0, p_pcas.x1, "top")
 block.extend(p_pcas.strip(1), p_pcas.y1 - 0.2, p_pcas.y1 + 0.3)
 via(X_PCAS_RISER, p_pcas.gate_y("top"), 1, 3)
 
-# Bring gate, pcas and ncas over to the risers in Metal2
-hwire(2, X_GATE_RISER, ref_cas_drain, Y_GATE)
-via(X_GATE_RISER, Y_GATE, 2)
+# Bring iref, pcas and ncas over to the risers in Metal2
+hwire(2, X_IREF_RISER, ref_cas.strip(3), Y_IREF)
+via(X_IREF_RISER, Y_IREF, 2)
 via(X_PCAS_TAP, Y_PCAS, 1)
 hwire(2, X_PCAS_RISER, X_PCAS_TAP, Y_PCAS)
 via(X_PCAS_RISER, Y_PCAS, 2)
 hwire(2, X_NCAS_RISER, X_NCAS_TAP, Y_NCAS)
 via(X_NCAS_RISER, Y_NCAS, 2)
 
-# Place the input mirror (strips iref, vssa, gate, vssa, pcas, vssa, iref) and the ncas diode under the NMOS
+# Place the ncas diode under the NMOS
 n_ncas = block.place("n_ncas", X_ARRAY, Y_BIAS)
-n_input = block.place("n_input", X_ARRAY + 21.7, Y_BIAS)
-for device, strips in ((n_ncas, (1,)), (n_input, (1, 3, 5))):
-    for index in strips:
-        block.extend(device.strip(index), device.y1 - 0.2, Y_TIE_BOTTOM)
-    device.widen(device.x0, device.x1, "bottom")
-for device, index in ((n_ncas, 0), (n_input, 0), (n_input, 6)):
-    block.extend(device.strip(index), device.y0 - 0.3, device.y0 + 0.3)
+block.extend(n_ncas.strip(1), n_ncas.y1 - 0.2, Y_TIE_BOTTOM)
+n_ncas.widen(n_ncas.x0, n_ncas.x1, "bottom")
+block.extend(n_ncas.strip(0), n_ncas.y0 - 0.3, n_ncas.y0 + 0.3)
 
-# Tracks from the bottom row to the risers, and iref out to the left edge
-Y_NCAS_LOWER, Y_IREF, Y_GATE_LOWER, Y_PCAS_LOWER = Y_BIAS + 0.5, Y_BIAS + 1.2, Y_BIAS + 2.2, Y_BIAS + 3.2
+# Tracks from the ncas diode to its riser, and iref and pcas out to the left edge
+Y_NCAS_LOWER, Y_IREF_LOWER, Y_PCAS_LOWER = Y_BIAS + 0.5, Y_BIAS + 2.2, Y_BIAS + 3.2
 hwire(2, X_NCAS_RISER, n_ncas.strip(0), Y_NCAS_LOWER)
 via(n_ncas.strip(0), Y_NCAS_LOWER, 1)
-hwire(2, 0.15, n_input.strip(6), Y_IREF)
-via(n_input.strip(0), Y_IREF, 1)
-via(n_input.strip(6), Y_IREF, 1)
-hwire(2, X_GATE_RISER, n_input.strip(2), Y_GATE_LOWER)
-via(n_input.strip(2), Y_GATE_LOWER, 1)
-hwire(2, X_PCAS_RISER, n_input.strip(4), Y_PCAS_LOWER)
-via(n_input.strip(4), Y_PCAS_LOWER, 1)
+hwire(2, 0.15, X_IREF_RISER, Y_IREF_LOWER)
+hwire(2, 0.15, X_PCAS_RISER, Y_PCAS_LOWER)
 
 # Risers
-Y_GATE_TOP, Y_PCAS_TOP = p_ncas.gate_y("bottom"), p_pcas.gate_y("top")
-vwire(3, X_GATE_RISER, Y_GATE_LOWER, Y_GATE_TOP)
+Y_IREF_TOP, Y_PCAS_TOP = p_ncas.gate_y("bottom"), p_pcas.gate_y("top")
+vwire(3, X_IREF_RISER, Y_IREF_LOWER, Y_IREF_TOP)
 vwire(3, X_PCAS_RISER, Y_PCAS_LOWER, Y_PCAS_TOP)
 vwire(3, X_NCAS_RISER, Y_NCAS_LOWER, Y_NCAS_UPPER)
-via(X_GATE_RISER, Y_GATE_LOWER, 2)
+via(X_IREF_RISER, Y_IREF_LOWER, 2)
 via(X_PCAS_RISER, Y_PCAS_LOWER, 2)
 via(X_NCAS_RISER, Y_NCAS_LOWER, 2)
 
-# Label the ports: controls and outputs on the right edge, iref on the left, supplies on their ties
+# Label the ports: controls and outputs on the right edge, iref and pcas on the left, supplies on their ties
 for name, y in (("dn", Y_DN), ("dnb", Y_DNB), ("up", Y_UP), ("upb", Y_UPB)):
     pin(2, name, X_RIGHT - 0.6, y - 0.15, X_RIGHT, y + 0.15)
-pin(2, "iref", 0.0, Y_IREF - 0.15, 0.6, Y_IREF + 0.15)
+pin(2, "iref", 0.0, Y_IREF_LOWER - 0.15, 0.6, Y_IREF_LOWER + 0.15)
+pin(2, "pcas", 0.0, Y_PCAS_LOWER - 0.15, 0.6, Y_PCAS_LOWER + 0.15)
 Y_SUM_EXIT, Y_VCM_EXIT = Y_P_STRIPS, Y_TIE_MIDDLE + 0.5
 box(METAL3, X_SUM - 0.15, Y_SUM_EXIT - 0.15, X_RIGHT, Y_SUM_EXIT + 0.15)
 pin(3, "sum", X_RIGHT - 0.6, Y_SUM_EXIT - 0.15, X_RIGHT, Y_SUM_EXIT + 0.15)
