@@ -3,7 +3,7 @@
 * Supplies and levels rise from zero in 100 ns. The operating point with the controller's
 * bridges and the shifter latches powered does not converge, so the run starts unpowered
 * and the clock starts at 9 us, once the ramp mirrors have settled: with the 100 ns supply edge
-* the extracted ramp_source's currents are within 0.02% of their final values 8.5 us after the
+* the extracted ramp_source's currents are within 0.02% of their final values 5.9 us after the
 * start at slow_hot, the slowest corner.
 vdda_src vdda 0 pwl(0 0 100n {vdd})
 vddd_src vddd 0 pwl(0 0 100n {vddd})
@@ -52,7 +52,7 @@ xadc vdda 0 vddd vin vcm vstart vref ibias trk top irst rmp dn up
 xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk_h xadc.trkb_h xadc.top_h xadc.topb_h xadc.irst_h xadc.irstb_h
 + xadc.rmp_h xadc.rmpb_h xadc.dn_h xadc.dnb_h xadc.up_h xadc.upb_h xadc.trim0_h xadc.trim0b_h xadc.trim1_h
 + xadc.trim1b_h xadc.trim2_h xadc.trim2b_h xadc.trim3_h xadc.trim3b_h xadc.trim4_h xadc.trim4b_h xadc.trim5_h
-+ xadc.trim5b_h xadc.iref xadc.cmp_h xadc.ib_comp xadc.ib_int xadc.ib_vtoi 0 lysramp_routes
++ xadc.trim5b_h xadc.iref xadc.pcas xadc.cmp_h xadc.ib_comp xadc.ib_int xadc.ib_vtoi 0 lysramp_routes
 * cmp into the controller's input: its two synchronisers' first stages and their wire
 cin_ctrl cmp 0 10f
 xctrl clk rst_n cmp trk top irst rmp dn up valid over under

@@ -78,9 +78,10 @@ cw_trim5b trim5b vssa 20f
 cw_out out vssa 20f
 .ends route_output
 
-* bias currents and iref
-.subckt route_bias iref ib_comp ib_int ib_vtoi vssa
+* bias currents, iref and the cascode bias from vtoi to ramp_source
+.subckt route_bias iref pcas ib_comp ib_int ib_vtoi vssa
 cw_iref iref vssa 20f
+cw_pcas pcas vssa 20f
 cw_ib_comp ib_comp vssa 20f
 cw_ib_int ib_int vssa 20f
 cw_ib_vtoi ib_vtoi vssa 20f
@@ -89,12 +90,12 @@ cw_ib_vtoi ib_vtoi vssa 20f
 * Every route of the converter, on the nets of cells/lysramp.spice
 .subckt lysramp_routes ramp sum topp vcm trk trkb top topb irst irstb rmp rmpb dn dnb up upb
 + trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b
-+ iref cmp ib_comp ib_int ib_vtoi vssa
++ iref pcas cmp ib_comp ib_int ib_vtoi vssa
 xramp ramp rmp vssa route_ramp
 xsum sum dn dnb vssa route_sum
 xinputs topp vcm top topb vssa route_inputs
 xphases trk trkb top topb irst irstb rmp rmpb dn dnb up upb vssa route_phases
 xtrims trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b vssa route_trims
 xoutput cmp vssa route_output
-xbias iref ib_comp ib_int ib_vtoi vssa route_bias
+xbias iref pcas ib_comp ib_int ib_vtoi vssa route_bias
 .ends lysramp_routes
