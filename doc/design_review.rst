@@ -243,3 +243,97 @@ extracted in the same round, so every run below holds all four drawn blocks extr
        the model and controller testbenches build from both packages (logic_bench, 0 failures
        of 88 checks in CI).
 
+
+Fourth review: the drawn sampler, comparator and ramp_source
+-------------------------------------------------------------
+
+The landed design was read again after the three blocks were drawn and every bench moved to their
+merged extractions: the netlists, the layout scripts and their extractions, the benches' logs of a
+clean-clone CI run, and the model's noise terms. No row of the specification failed. Each finding
+below moved a figure that a row or the datasheet relies on. The review of the plan for the last
+leaves and the macro found the ramp's noise three times its share (MA5), and it is kept here with
+the ramp's noise cut, which came first. A contributor-by-contributor .noise run then put about half
+of that noise in flicker noise and half in the mirror chain's thermal noise, not nine tenths in
+flicker noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV9
+     - int_loop's first operating point at slow_cold failed every method and fell back to a
+       transient one, which left the integrating copies at 1.526 V and 1.522 V instead of 0.9 V
+       and 2.5 V. The ac analysis found its own point, so the margin stood, but nothing judged
+       the levels.
+     - medium
+     - Nodesets at the intended levels of the outputs, the feedback nodes and sum; the deck
+       prints the larger deviation of the low and high copies from 0.9 V and 2.5 V.
+     - project row int_loop_levels (at most 10 mV) at every corner. In CI (2026-12-25) it reads 0.065 mV (fast_cold) to 0.34 mV (slow_hot), with no transient fallback.
+   * - RV10
+     - The comparator's input pair had inp units at both row ends (A B B A A B B A A B B A) and
+       its dummies on their own diffusion off the gate pitch, so only two inp fingers carried
+       the end junction and sat at a diffusion edge. The kit's models carry no stress terms, so
+       no bench saw it.
+     - medium
+     - One 26-finger device with its dummies as the outer fingers, and the units A B B A B A A B
+       B A A B: common-centroid, with one unit of each side at a row end.
+     - the finger-by-finger extraction gives every active finger of both sides ad = as =
+       0.76 pm2 and pd = ps = 4.38 um (design notes, Layout of the comparator); DRC, LVS and the
+       rule rows of ``signoff/comparator.toml``. In CI (2026-12-25) DRC 0, LVS match, every rule row 0, and comparator_delay 21.98 to 25.96 ns.
+   * - RV11
+     - comparator_delay_match and the comparator's offset share were timed at out against
+       vdda/2, but the controller counts cmp after level_down, which adds about 1 ns of
+       rise-minus-fall skew, 0.22 to 0.33 mV of offset that the offset row did not carry.
+     - medium
+     - The comparator, delay and offset decks time cmp against vddd/2 through level_down with the
+       controller's 10 fF, and the copy stage's loads went from 0.625u to 0.64u. level_down is
+       drawn, so that the comparator's own configuration judges its row on extracted blocks.
+     - comparator_delay_match (lysramp), comparator_delay (comparator.toml), level_down_delay
+       (level_down.toml) and the offset row, each at every corner. In CI (2026-12-25) comparator_delay_match reads 0.27 to 0.76 ns, comparator_delay 21.98 to 25.96 ns, level_down_delay 0.28 to 0.91 ns, and the offset row -8.78 mV at fast_cold.
+   * - RV12
+     - The estimated loads on ramp, topp and sum were dropped on the claim that the blocks face
+       each other, which the drawn pins contradict, so the integrator's phase margin, the
+       pedestal and the offset were simulated without those routes or their coupling to the
+       phase lines.
+     - medium
+     - Estimates from the drawn pins on the macro's floorplan, with coupling to rmp, dn and dnb,
+       top and topb and between topp and vcm, in ``cells/route_loads.spice``, which every deck
+       that holds the joined blocks instantiates. cells/lysramp.spice holds devices only.
+     - int_pm, the offset row, conv3, conv5 and the sampler deck in CI; the macro's extracted
+       route loads against the estimates, once the macro is assembled. In CI (2026-12-25) int_pm reads 72.88 deg at slow_hot and the offset row -8.78 mV at fast_cold, with the sampler's share +0.11 mV at tt.
+   * - RV13
+     - comp_noise integrated the gain node's noise to its 1.09 MHz pole, so the comparator's
+       noise read about four times low; the reset sample's noise was filtered by that pole
+       instead of the integrator's own bandwidth in reset; and the model drew the ramp's whole
+       deviation on the rise crossing alone.
+     - low
+     - comp_noise integrates the input-referred density to 1 / (2 x its measured crossing delay)
+       from 39 Hz; a .noise run with irst high gives the reset sample; the model draws the
+       deviation at the fall crossing on both trips and the rest on the rise trip, with their
+       correlation.
+     - comp_noise and sndr_stretch (stretch rows) and sndr at every corner; tests of the
+       weighting (the split with white current noise, the correlation's sign, the reset sample's
+       own bandwidth) and of the model (a correlation of +1 against -1). In CI (2026-12-25) comp_noise reads 0.049 to 0.070 mV over a bandwidth of 19.5 to 23.4 MHz, sndr_stretch and sndr 59.68 to 60.09 dB.
+   * - RV14
+     - ``scripts/merge_fingers.py`` wrote a self-shorted dummy with all of its junction on one
+       side, which the kit's subcircuit treats as unset, so sum carried 7.2 um2 of junction
+       instead of 3.6 um2.
+     - low
+     - A device whose drain and source are one net gets half of the summed area and perimeter
+       on each side.
+     - ``tests/test_merge_fingers.py`` with such a dummy, merged from two fingers and from one.
+   * - MA5
+     - The ramp's noise was 0.28 to 0.30 mV input-referred at 1.70 V against a share of 0.1 mV,
+       from the small devices of the mirror chain that feeds the sources, half of it flicker noise
+       and half thermal noise below the chain's mirror poles.
+     - medium
+     - vtoi's follower draws its current straight from ramp_source's cascoded PMOS reference
+       leg, which mirrors 4:1 to the source and to the sink's copy, removing four of the five
+       largest contributors; the noise is integrated from the SNDR record's first bin (39 Hz).
+     - project row ramp_noise (at most 0.2 mV) with the startup, offset, gain_error, trim_range
+       and trim-span rows, every corner. In CI (2026-12-25) ramp_noise reads 0.131 to 0.170 mV, startup 2.36 to 3.59 us, trim_range 3 to 58, trim_span_fast 2.88% and trim_span_slow 2.98%, gain_error at most 0.86% and the offset row -8.78 mV.

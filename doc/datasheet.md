@@ -2,59 +2,61 @@
 
 lysramp is a 10-bit single-slope ADC for housekeeping inputs in IHP SG13G2. It converts 1.0 V to 2.4 V (1 LSB = 1.367 mV) at 160 kS/s on the 3.3 V sg13_hv devices, from a 3.0 V to 3.6 V analog supply and a 1.2 V logic supply, from -40 C to 125 C. You sample the input on the bottom plate of a 2 pF MIM capacitor whose top plate is reset to vcm. A centred triangle ramp then drives the bottom plate, so the comparator always decides at vcm. Its output pulse is centred on the ramp's lowest point, and equal crossing delays cancel in its width. The integrator that makes the ramp restarts from vstart every frame, so charge errors never build up from one frame to the next. The controller counts the pulse on both edges of a 200 MHz clock, two counts per LSB.
 
-Every figure below names the run that made it. "Model" is the SystemVerilog real-number model with its parameters from the block decks at the same corner. Four blocks are drawn: the sampler, the comparator, ramp_source and ramp_core. "Extracted" means a drawn block simulated from Magic's extraction of its layout, with each transistor's fingers merged into one device and every wiring capacitor kept, which every bench that holds the block uses. vtoi, bias, level_up and level_down are simulated from their schematics. CI is `.ci/run` on a clean clone (2026-12-24, 8 cores), which runs `signoff run signoff/lysramp.toml` on every corner and each drawn block's own configuration.
+Every figure below names the run that made it. "Model" is the SystemVerilog real-number model with its parameters from the block decks at the same corner. Five blocks are drawn: the sampler, the comparator, ramp_source, ramp_core and level_down. "Extracted" means a drawn block simulated from Magic's extraction of its layout, with each transistor's fingers merged into one device and every wiring capacitor kept, which every bench that holds the block uses. vtoi, bias and level_up are simulated from their schematics, and the routes between blocks are estimated loads. CI is `.ci/run` on a clean clone (2026-12-25, 8 cores), which runs `signoff run signoff/lysramp.toml` on every corner and each drawn block's own configuration.
 
 ## Error budget
 
-The budget below sets each block's share against what was measured. INL, DNL and SNDR come from the model bench in CI at the four corners, offset from the offset bench in the same run (30 seeded samples a corner, the four drawn blocks extracted), and the comparator's and the ramp's noise from their .noise decks. The worst corner is given, and the shares' figures at every corner are in the model bench's log (`inl_ramp_share_lsb`, `inl_comparator_share_lsb`, `inl_sampler_share_lsb`, `comparator_noise_mv`, `ktc_noise_mv`, `ramp_noise_mv`).
+The budget below sets each block's share against what was measured. INL, DNL and SNDR come from the model bench in CI at the four corners, offset from the offset bench in the same run (30 seeded samples a corner, the five drawn blocks extracted), and the comparator's and the ramp's noise from their .noise decks. The worst corner is given, and the shares' figures at every corner are in the model bench's log (`inl_ramp_share_lsb`, `inl_comparator_share_lsb`, `inl_sampler_share_lsb`, `comparator_noise_mv`, `ktc_noise_mv`, `ramp_noise_mv`).
 
 ### INL and DNL
 
 | Share | Budget | Measured | Run |
 |---|---|---|---|
 | Ramp shape (the integrator's finite gain and the sources' output resistance) | 0.2 LSB | 0.008 LSB | model bench, slow_cold, from the ramp deck's crossing times |
-| Change of the comparator's crossing delays with the input | 0.2 LSB | 0.002 LSB | model bench, slow_cold, from the comparator deck's three top-plate histories |
-| Sampler (pedestal and plate gain over the input) | 0.1 LSB | 0.020 LSB | model bench, fast_cold, from the sampler deck at 1.05 V, 1.70 V and 2.35 V |
-| INL over codes 1 to 1022 | 0.5 LSB (limit 1.0) | 0.221 LSB | model, slow_cold |
-| DNL from clock duty and noise | 0.15 LSB (limit 0.5) | 0.269 LSB | model, tt |
+| Change of the comparator's crossing delays with the input | 0.2 LSB | 0.001 LSB | model bench, slow_cold, from the comparator deck's three top-plate histories |
+| Sampler (pedestal and plate gain over the input) | 0.1 LSB | 0.017 LSB | model bench, fast_cold, from the sampler deck at 1.05 V, 1.70 V and 2.35 V |
+| INL over codes 1 to 1022 | 0.5 LSB (limit 1.0) | 0.342 LSB | model, slow_hot |
+| DNL from clock duty and noise | 0.15 LSB (limit 0.5) | 0.165 LSB | model, slow_cold |
 
-The INL and DNL that the model measures are mostly not the blocks' shapes. The noise moves each transition, most of it now the ramp's (see Noise and SNDR), and when the fall and rise slopes differ the pulse centre drifts against the sample clock with the level, so some transitions move by half a LSB. INL reads 0.18 LSB (tt) to 0.22 LSB (slow_cold), and DNL 0.17 LSB (fast_cold) to 0.27 LSB (tt). The DNL runs over its 0.15 LSB share, which the ramp's noise takes, and stays inside its limit.
+The INL and DNL that the model measures are mostly not the blocks' shapes. The noise moves each transition, and when the fall and rise slopes differ the pulse centre drifts against the sample clock with the level, so some transitions move by half a LSB. The slow corners have the larger slope difference. INL reads 0.14 LSB (tt) to 0.34 LSB (slow_hot), and DNL 0.15 LSB (slow_hot) to 0.16 LSB (slow_cold). The DNL runs just over its 0.15 LSB share and stays far inside its limit.
 
 ### Offset at 1.70 V
 
-Each share is given as its mean and sigma over the 30 samples, at the corner where it is largest.
+Each share is given as its mean and sigma over the 30 samples, at the corner where it is largest. The comparator is timed at cmp, after level_down, because that is the edge the controller counts.
 
 | Share | Budget | Measured | Run |
 |---|---|---|---|
-| Comparator (static offset and half the crossing-delay difference times the slope) | 1.0 mV, sigma 1.5 mV | -0.18 mV, sigma 1.87 mV (slow_hot) | offset bench, extracted comparator |
-| Sampling pedestal | 1.0 mV, sigma 0.1 mV | -0.38 mV, sigma 0.02 mV (fast_cold) | offset bench, extracted sampler |
-| Ramp (start level, slope difference, dn to up skew) | 1.6 mV, sigma 2.1 mV | -0.98 mV, sigma 2.59 mV (fast_cold) | offset bench, extracted ramp_source and ramp_core |
-| Corner value and three sigma | 11.3 mV (limit 15 mV) | -10.07 mV | offset row, fast_cold |
+| Comparator and level_down (static offset and half the crossing-delay difference times the slope) | 1.0 mV, sigma 1.5 mV | -0.33 mV, sigma 1.41 mV (slow_hot) | offset bench, extracted comparator and level_down |
+| Sampling pedestal, with the route loads' coupling | 1.0 mV, sigma 0.1 mV | +0.17 mV, sigma 0.01 mV (slow_hot) | offset bench, extracted sampler |
+| Ramp (start level, slope difference, dn to up skew) | 1.6 mV, sigma 2.1 mV | -1.64 mV, sigma 2.12 mV (fast_cold) | offset bench, extracted ramp_source and ramp_core |
+| Corner value and three sigma | 11.3 mV (limit 15 mV) | -8.78 mV | offset row, fast_cold |
 
-The comparator's sigma runs 0.3 mV over its share, and the ramp's sigma over its share at fast_cold; the sum stays inside the 11.3 mV budget at every corner. The comparator's rise and fall delays now lie within 1.26 ns of each other at its output (slow_hot), so its mean is under 0.2 mV at every corner. Thirty samples set a sigma only to within about 13%: ramp_source's up and down currents with 200 seeds give that part of the ramp's sigma as about 1.5 mV at tt, where these 30 samples read 1.87 mV for the whole ramp share (design notes, Offset shares with the four blocks drawn).
+The ramp's share at fast_cold sits at its budget, and the sum stays well inside the 11.3 mV budget at every corner. Thirty samples set a sigma only to within about 13%.
 
 | Corner | Comparator | Sampler | Ramp | Sum | Row |
 |---|---|---|---|---|---|
-| tt | +0.08 / 1.80 | -0.18 / 0.01 | +0.14 / 1.87 | +0.04 / 2.45 | +7.40 |
-| slow_cold | +0.15 / 1.79 | -0.08 / 0.01 | +0.52 / 1.76 | +0.59 / 2.35 | +7.65 |
-| slow_hot | -0.18 / 1.87 | -0.08 / 0.01 | +1.18 / 1.30 | +0.93 / 2.19 | +7.51 |
-| fast_cold | +0.16 / 1.78 | -0.38 / 0.02 | -0.98 / 2.59 | -1.21 / 2.95 | -10.07 |
+| tt | -0.16 / 1.38 | +0.11 / 0.01 | -0.43 / 1.50 | -0.49 / 1.84 | -6.00 |
+| slow_cold | -0.11 / 1.37 | +0.16 / 0.01 | +0.05 / 1.44 | +0.11 / 1.82 | +5.56 |
+| slow_hot | -0.33 / 1.41 | +0.17 / 0.01 | +0.71 / 1.03 | +0.55 / 1.55 | +5.20 |
+| fast_cold | -0.15 / 1.37 | -0.05 / 0.02 | -1.64 / 2.12 | -1.84 / 2.31 | -8.78 |
 
 Figures are mean / sigma in mV.
 
 ### Noise and SNDR
 
-ngspice's transient analysis is noiseless, so the model draws the comparator's noise at each crossing from the level that the comp_noise deck estimates with .noise, the sampling noise from kT/C of the 2 pF sampling capacitor, and the ramp's noise at each level from the ramp_noise deck: .noise of the source's and the sink's currents into the held summing node and of the integrator's output, weighted over the fall and the rise (`scripts/ramp_noise.py`), and taken as independent, which is pessimistic for the slow noise that source and sink share.
+ngspice's transient analysis is noiseless, so the model draws each noise from a level estimated with .noise. The comparator's noise at each crossing comes from the comp_noise deck, which times both crossings of 1.70 V at cmp and integrates the comparator's input-referred density from 39.0625 Hz, the first bin of the 4096-point SNDR record at 160 kS/s, to 1 / (2 x the crossing delay). That noise bandwidth is 21.7 MHz at tt and 19.5 MHz (slow_hot) to 23.4 MHz (fast_cold) over the corners. The sampling noise is kT/C of the 2 pF sampling capacitor. The ramp's noise comes from the ramp_noise deck: .noise of the source's and the sink's currents into the held summing node, the integrator's output density while integrating, and the reset sample that Cf freezes when irst falls, each integrated from 39.0625 Hz. `scripts/ramp_noise.py` weighs them over the fall and the rise, and the model draws the deviation at the fall crossing on both crossings and what the ramp adds between them on the rise crossing, with their correlation.
 
 | Share | Budget | Measured | Run |
 |---|---|---|---|
 | Quantization | 0.395 mV | 0.395 mV | 1 LSB / sqrt(12) |
-| Comparator, input-referred | 0.21 mV (0.3 mV at each crossing) | 0.038 mV at each crossing | comp_noise deck (.noise), slow_hot |
+| Comparator, input-referred | 0.21 mV (0.3 mV at each crossing) | 0.070 mV at each crossing | comp_noise deck (.noise), slow_hot |
 | kT/C | 0.05 mV | 0.052 mV | computed from 2 pF at 125 C |
-| Ramp, input-referred at 1.70 V | 0.1 mV | 0.30 mV (0.36 mV at 1.05 V), 0.30 mV of it from the sources' current noise | ramp_noise deck (.noise), slow_hot; 0.28 to 0.30 mV at every corner |
-| SNDR at -1 dBFS | 58.6 dB (limit 55 dB, stretch 57 dB) | 57.41 dB | model, tt |
+| Ramp, input-referred at 1.70 V | 0.1 mV | 0.170 mV (0.175 mV at 1.05 V), 0.102 mV of it from the sources and 0.136 mV from the integrator | ramp_noise deck (.noise), slow_hot; 0.131 to 0.170 mV at every corner |
+| SNDR at -1 dBFS | 58.6 dB (limit 55 dB, stretch 57 dB) | 59.68 dB | model, slow_hot |
 
-An ideal 10-bit quantizer gives 60.97 dB for a -1 dBFS sine. The model reads 57.41 dB (tt) to 58.92 dB (fast_cold); it read 60.90 dB at tt before the ramp's noise was drawn. The ramp's noise is three times its share: the ramp sources' white current noise, about 1 pA/rtHz into the summing node, comes mostly from the reference's input diode and the V-to-I converter. The stretch row of 57 dB holds with 0.41 dB to spare at tt.
+An ideal 10-bit quantizer gives 60.97 dB for a -1 dBFS sine. The model reads 60.09 dB at tt and 59.68 dB (slow_hot) to 60.09 dB over the corners. The ramp's noise stays over its 0.1 mV share and under the project's 0.2 mV row. Its larger part is now the integrator's reset sample, from the integrator's output stage, its nulling resistor and the start switch.
+
+At tt the analog supply draws 1.583 mW and the SNDR gives an ENOB of (60.09 - 1.76) / 6.02 = 9.69 bits, so the Walden figure of merit P / (2^ENOB x fs) is 1.583 mW / (826 x 160 kS/s) = 12.0 pJ per conversion step (power and sndr rows in CI).
 
 ## Operation
 
@@ -111,44 +113,47 @@ You set the slope trim once at 27 C and 3.3 V, and hold it over supply and tempe
 
 ## Results
 
-Every row below was measured by CI at each corner. The model rows are on the model with parameters from that corner's block decks. The rows on transistors use the four drawn blocks extracted and the schematics of vtoi, bias, level_up and level_down. The comparator's and the ramp's noise are estimated from .noise.
+Every row below was measured by CI at each corner. The model rows are on the model with parameters from that corner's block decks. The rows on transistors use the five drawn blocks extracted and the schematics of vtoi, bias and level_up. The comparator's and the ramp's noise are estimated from .noise.
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_cold |
 |---|---|---|---|---|---|
 | Supply, temperature | | 3.3 V, 27 C | 3.0 V, -40 C | 3.0 V, 125 C | 3.6 V, -40 C |
-| Trim code (chosen at 27 C, 3.3 V) | 2 to 61 | 27 | 3 | 3 | 59 |
-| Code of 1.05 V (ideal 36.57) | | 33 | 23 | 38 | 35 |
-| Code of 1.70 V (ideal 512.00) | | 510 | 505 | 513 | 511 |
-| Code of 2.35 V (ideal 987.43) | | 987 | 986 | 988 | 986 |
-| Largest code error (conv_corners) | 37 LSB | 3.57 | 13.57 | 1.43 | 1.57 |
-| Deviation at 1.70 V (dev_1v70) | 1.0 LSB | 0.0 | 0.5 | 0.0 | 0.5 |
-| Gain error (gain_error) | 2.5% | 0.33% | 1.28% | 0.09% | 0.02% |
-| Offset at 1.70 V, corner value and 3 sigma | +/-15 mV | +7.40 | +7.65 | +7.51 | -10.07 |
-| INL, model | 1.0 LSB | 0.18 | 0.22 | 0.21 | 0.22 |
-| DNL, model | 0.5 LSB | 0.27 | 0.23 | 0.23 | 0.17 |
-| SNDR at -1 dBFS, model | 55 dB | 57.41 | 58.74 | 57.82 | 58.92 |
-| Model against transistors, codes (model_agree) | 1 LSB | 1 | 0 | 1 | 1 |
-| Model against transistors, counts (model_agree_counts) | 0.5 LSB | 0.5 | 0.0 | 0.5 | 0.5 |
-| Integrator phase margin | 55 deg | 75.7 | 79.7 | 72.9 | 76.9 |
-| V-to-I phase margin | 55 deg | 98.1 | 107.2 | 94.4 | 98.8 |
-| Start-up | 10 us | 4.40 | 4.34 | 5.47 | 3.66 |
-| Comparator noise, .noise (stretch) | 0.4 mV | 0.025 | 0.022 | 0.038 | 0.021 |
-| Ramp noise at 1.70 V, .noise | | 0.30 | 0.28 | 0.30 | 0.30 |
-| Comparator rise and fall delay difference (comparator_delay_match) | 2 ns | 0.29 | 0.05 | 1.26 | 0.02 |
-| Comparator crossing delay at 1.70 V, comparator.toml | 30 ns | 22.62 | 21.79 | 25.32 | 21.11 |
+| Trim code (chosen at 27 C, 3.3 V) | 2 to 61 | 27 | 3 | 3 | 58 |
+| Code of 1.05 V (ideal 36.57) | | 33 | 28 | 42 | 36 |
+| Code of 1.70 V (ideal 512.00) | | 509 | 507 | 515 | 511 |
+| Code of 2.35 V (ideal 987.43) | | 986 | 987 | 988 | 986 |
+| Largest code error (conv_corners) | 37 LSB | 3.57 | 8.57 | 5.43 | 1.43 |
+| Deviation at 1.70 V (dev_1v70) | 1.0 LSB | 0.5 | 0.5 | 0.0 | 0.0 |
+| Gain error (gain_error) | 2.5% | 0.23% | 0.86% | 0.51% | 0.09% |
+| Offset at 1.70 V, corner value and 3 sigma | +/-15 mV | -6.00 | +5.56 | +5.20 | -8.78 |
+| INL, model | 1.0 LSB | 0.14 | 0.31 | 0.34 | 0.16 |
+| DNL, model | 0.5 LSB | 0.15 | 0.16 | 0.15 | 0.16 |
+| SNDR at -1 dBFS, model | 55 dB | 60.09 | 59.88 | 59.68 | 59.95 |
+| Model against transistors, codes (model_agree) | 1 LSB | 1 | 0 | 0 | 0 |
+| Model against transistors, counts (model_agree_counts) | 0.5 LSB | 0.5 | 0.0 | 0.5 | 0.0 |
+| Integrator phase margin | 55 deg | 75.6 | 79.7 | 72.9 | 76.9 |
+| Integrator bench's levels against 0.9 V and 2.5 V (int_loop_levels) | 10 mV | 0.08 | 0.10 | 0.34 | 0.06 |
+| V-to-I phase margin | 55 deg | 98.1 | 107.1 | 94.5 | 98.8 |
+| Start-up | 10 us | 2.84 | 2.83 | 3.59 | 2.36 |
+| Comparator noise, .noise (stretch) | 0.4 mV | 0.057 | 0.051 | 0.070 | 0.049 |
+| Comparator noise bandwidth | | 21.7 MHz | 22.0 MHz | 19.5 MHz | 23.4 MHz |
+| Ramp noise at 1.70 V, .noise (ramp_noise) | 0.2 mV | 0.153 | 0.131 | 0.170 | 0.145 |
+| Comparator rise and fall delay difference at cmp (comparator_delay_match) | 2 ns | 0.48 | 0.76 | 0.27 | 0.63 |
+| Comparator crossing delay at 1.70 V to cmp, comparator.toml | 30 ns | 23.56 | 23.32 | 25.96 | 21.98 |
+| level_down delay into the controller, level_down.toml | 3 ns | 0.49 | 0.90 | 0.91 | 0.28 |
 | Sampler pedestal at 1.70 V, sampler.toml | +/-1 mV | -0.141 | -0.069 | -0.064 | -0.346 |
-| Up against down current, ramp_source.toml | +/-0.1% | -0.0009% | -0.0009% | -0.0006% | -0.0012% |
+| Up against down current, ramp_source.toml | +/-0.1% | -0.0010% | -0.0008% | -0.0005% | -0.0015% |
 | Integrator phase margin in its own bench, ramp_core.toml | 55 deg | 75.4 | 79.5 | 72.8 | 76.5 |
 
-The analog supply draws 1.61 mW at 3.3 V, 27 C and tt, against 3.6 mW. At tt the five-level conversion (conv5) gives codes 33, 290, 510, 730 and 987 for 1.05, 1.40, 1.70, 2.00 and 2.35 V, at most 3.57 LSB from the ideal transfer. The model's counts differ from the transistors' by at most one count, half a LSB, at every corner. The full model run at one corner, with a coarse sweep, a fine sweep of about 66,000 conversions and a 4096-point sine, takes 34 to 38 CPU-seconds.
+The analog supply draws 1.58 mW at 3.3 V, 27 C and tt, against 3.6 mW. At tt the five-level conversion (conv5) gives codes 33, 289, 509, 730 and 986 for 1.05, 1.40, 1.70, 2.00 and 2.35 V, at most 3.57 LSB from the ideal transfer. The model's counts differ from the transistors' by at most one count, half a LSB, at every corner. The full model run at one corner, with a coarse sweep, a fine sweep of about 66,000 conversions and a 4096-point sine, takes 48 to 52 CPU-seconds.
 
 The controller passes its self-checking testbench around the model (88 checks, 0 failures) and the reset test in Icarus (0 unknown outputs). Through the stock OpenROAD flow at 200 MHz with the slow and fast corners and a 5% derate it routes with no violation, with a worst setup slack of +0.178 ns and a worst hold slack of +0.068 ns.
 
-Every row of the specification and every project row is met. Some shares of the budget run over while their rows hold: the ramp's noise (0.30 mV against 0.1 mV), the DNL that this noise drives (0.27 LSB against 0.15 LSB), the comparator's offset sigma (1.8 mV against 1.5 mV) and the ramp's offset sigma at fast_cold (2.59 mV against 2.1 mV).
+Every row of the specification and every project row is met. Some shares of the budget run over while their rows hold: the ramp's noise (0.17 mV against 0.1 mV), the DNL (0.165 LSB against 0.15 LSB) and the ramp's offset sigma at fast_cold (2.12 mV against 2.1 mV).
 
 ## Plots
 
-The plots come from `make plots` (2026-12-24, with the four drawn blocks extracted). The transfer, INL and DNL, and spectrum plots read the model bench at tt (`build/signoff/plots_model`), and the conversion plot reads one transistor conversion of 1.70 V at tt (`make convert`, `build/signoff/convert`), both drawn by `scripts/plot_datasheet.py`. The layout plots are drawn by `layout/plot_layout.py` from `make layout` (`make layout_plot`).
+The plots come from `make plots` (2026-12-25, with the five drawn blocks extracted, on the state of the CI run above). The transfer, INL and DNL, and spectrum plots read the model bench at tt (`build/signoff/plots_model`), and the conversion plot reads one transistor conversion of 1.70 V at tt (`make convert`, `build/signoff/convert`), both drawn by `scripts/plot_datasheet.py`. The layout plots are drawn by `layout/plot_layout.py` from `make layout` (`make layout_plot`).
 
 The transfer and each code's error against the ideal transfer, at tt on the model. The error is the offset and gain error, because INL is under 0.2 LSB there.
 
@@ -162,13 +167,14 @@ Spectrum of a -1 dBFS sine of 39.9 kHz, 4096 samples, at tt on the model, with t
 
 ![spectrum](plots/spectrum.png)
 
-The ramp and the comparator pulse of one conversion of 1.70 V at tt, on the four drawn blocks extracted, from the frame's start. The pulse is centred on the vertex at 3.37 us.
+The ramp and the comparator pulse of one conversion of 1.70 V at tt, on the five drawn blocks extracted, from the frame's start. The pulse is centred on the vertex at 3.37 us.
 
 ![conversion](plots/conversion.png)
 
-The drawn blocks. The sampler (47.20 um by 49.10 um) holds Cs as one MIM capacitor above its switches, with a vssa wall between the bottom plate's wiring and the top plate's. The comparator (90.00 um by 23.80 um) has its input pair common-centroid between dummies and its loads interdigitated. ramp_source (111.96 um by 76.60 um) has its reference, source and sink stacks common-centroid between dummies, the steering switches at the right edge. ramp_core (143.65 um by 92.95 um) holds the 16 units of Cf in a common-centroid array inside a ring of dummy units.
+The drawn blocks. The sampler (47.20 um by 49.10 um) holds Cs as one MIM capacitor above its switches, with a vssa wall between the bottom plate's wiring and the top plate's. The comparator (82.98 um by 23.80 um) has its input pair common-centroid on one diffusion with dummy fingers at its ends, and its loads interdigitated. ramp_source (111.96 um by 76.60 um) has its reference, source and sink stacks common-centroid between dummies, the steering switches at the right edge. ramp_core (143.65 um by 92.95 um) holds the 16 units of Cf in a common-centroid array inside a ring of dummy units. level_down (6.40 um by 8.60 um) is two inverters between rails, shaped to sit in the row of level shifters.
 
 ![sampler layout](sampler_layout.png)
 ![comparator layout](comparator_layout.png)
 ![ramp_source layout](ramp_source_layout.png)
 ![ramp_core layout](ramp_core_layout.png)
+![level_down layout](level_down_layout.png)
