@@ -1,6 +1,6 @@
 # Drawn blocks and their plots
 
-LAYOUT_BLOCKS := ramp_core sampler comparator ramp_source level_down
+LAYOUT_BLOCKS := ramp_core sampler comparator ramp_source level_down level_up
 LAYOUT_GDS := $(LAYOUT_BLOCKS:%=build/gds/%.gds)
 LAYOUT_PNG := $(LAYOUT_GDS:build/gds/%.gds=doc/%_layout.png)
 
