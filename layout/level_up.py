@@ -26,7 +26,7 @@ def size(key):
 
 
 # Rows from the south edge: vssa on the substrate tie, the NMOS row with its tops aligned, a
-# channel of five tracks for the gates, the PMOS row with its bottoms aligned, vddd on the
+# channel of four gate tracks, the PMOS row with its bottoms aligned, vddd on the
 # input inverter's NWell tie and vdda on the ties of the two outer NWells. The heights follow
 # the tallest device of each row, so a resized device moves the ties instead of running into them.
 Y_VSSA = 0.6
@@ -97,7 +97,7 @@ for sign in (-1, 1):
 west, east = sides
 
 # Draw the wells, the thick-oxide area and the ties. Every NWell stays 0.9 um inside the west
-# and east edges, so that a copy of the cell abuts on either side.
+# and east edges, half of NW.b1, so that a neighbour's NWell on any supply can abut either side.
 Y_WELL = Y_PMOS - 0.62
 box(NWELL, X_AXIS - ISLAND_HALF, Y_WELL, X_AXIS + ISLAND_HALF, Y_VDDD + 0.8)
 box(NWELL, WELL_EDGE, Y_WELL, X_AXIS - SIDE_WELL, Y_VDDA + 0.8)
@@ -187,8 +187,8 @@ for side, gate_net_x in ((west, X_INB), (east, X_IN)):
     vwire(3, x_out, y_out_n, HEIGHT - 0.15)
     side["x_out"] = x_out
 
-# Cross-couple the pull-ups: q on its own track from the west first stage's gate to the east
-# pull-up's gate, qb on the next track as its mirror image
+# Cross-couple the pull-ups: q from the west first stage's gate to the east pull-up's gate, and
+# qb as its mirror image one track higher. The two lines differ only in their height.
 for own, other, y in ((west, east, Y_Q), (east, west, Y_QB)):
     hwire(2, own["x_first_gate"], other["x_up_gate"], y)
     via(own["x_first_gate"], y, 1)
