@@ -2,7 +2,7 @@
 
 * Supplies and levels rise from zero in 100 ns. The operating point with the controller's
 * bridges and the shifter latches powered does not converge, so the run starts unpowered
-* and the clock starts at 9 us, once the ramp mirrors have settled: with the 100 ns supply edge
+* and the clock starts at 7 us, once the ramp mirrors have settled: with the 100 ns supply edge
 * the extracted ramp_source's currents are within 0.02% of their final values 5.9 us after the
 * start at slow_hot, the slowest corner.
 vdda_src vdda 0 pwl(0 0 100n {vdd})
@@ -20,8 +20,8 @@ rref vref_drive vref 50
 ibias_src vdda ibias pwl(0 0 100n 10u)
 
 * clock and reset at vddd
-vclk clk 0 pulse(0 {vddd} 8997.5n 100p 100p 2.4n 5n)
-vrst rst_n 0 pwl(0 0 9000n 0 9000.1n {vddd})
+vclk clk 0 pulse(0 {vddd} 6997.5n 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 7000n 0 7000.1n {vddd})
 
 * static trim bits
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}

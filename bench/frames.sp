@@ -5,7 +5,7 @@ lysramp two frames without reset
 .param trim_code = 26
 
 * Step the input while the first frame converts, long after its sample is held
-vin_src vin_drive 0 pwl(0 0 100n {vin_first} 12000n {vin_first} 12100n {vin_second})
+vin_src vin_drive 0 pwl(0 0 100n {vin_first} 10000n {vin_first} 10100n {vin_second})
 
 * converter, controller and frame stimulus
 .include $ROOT/bench/frame.inc
@@ -14,11 +14,11 @@ vin_src vin_drive 0 pwl(0 0 100n {vin_first} 12000n {vin_first} 12100n {vin_seco
 save v(valid) v(over) v(under) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(code6) v(code7) v(code8) v(code9)
 + v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7) v(count8) v(count9) v(count10) v(count11)
 + v(xadc.ramp) v(cmp)
-tran 1n 21570n 0 5n
+tran 1n 19570n 0 5n
 
 * Read the outputs latched by each frame. The first frame starts on the clock
-* edge at 9002.5 ns and latches at 15267.5 ns, the second at 21517.5 ns.
-let first = floor(mean(time lt 15300e-9) * length(time) + 0.5)
+* edge at 7002.5 ns and latches at 13267.5 ns, the second at 19517.5 ns.
+let first = floor(mean(time lt 13300e-9) * length(time) + 0.5)
 let second = length(time) - 1
 foreach frame first second
 .include $ROOT/bench/frame_outputs.inc

@@ -16,7 +16,7 @@ import linearity  # noqa: E402
 import measure  # noqa: E402
 
 SAMPLE_RATE_KHZ = 160.0
-FRAME_START_S = 9002.55e-9
+FRAME_START_S = 7002.55e-9
 SIZE = (8.0, 5.0)
 DPI = 90
 
