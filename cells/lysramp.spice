@@ -1,10 +1,12 @@
 * lysramp analog top
 
-.subckt lysramp vdda vssa vddd vin vcm vstart vref ibias trk top irst rmp dn up
+.subckt lysramp vdda vssa vddd vin0 vin1 vcal vcm vstart vref ibias trk0 trk1 trkc top irst rmp dn up
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp
 
 * phase shifters
-xup_trk trk trk_h trkb_h vdda vddd vssa level_up
+xup_trk0 trk0 trk0_h trk0b_h vdda vddd vssa level_up
+xup_trk1 trk1 trk1_h trk1b_h vdda vddd vssa level_up
+xup_trkc trkc trkc_h trkcb_h vdda vddd vssa level_up
 xup_top top top_h topb_h vdda vddd vssa level_up
 xup_irst irst irst_h irstb_h vdda vddd vssa level_up
 xup_rmp rmp rmp_h rmpb_h vdda vddd vssa level_up
@@ -20,7 +22,8 @@ xup_trim4 trim4 trim4_h trim4b_h vdda vddd vssa level_up
 xup_trim5 trim5 trim5_h trim5b_h vdda vddd vssa level_up
 
 * front end
-xsampler vin ramp topp trk_h trkb_h rmp_h rmpb_h top_h topb_h vcm vdda vssa sampler
+xsampler vin0 vin1 vcal ramp topp trk0_h trk0b_h trk1_h trk1b_h trkc_h trkcb_h
++ rmp_h rmpb_h top_h topb_h vcm vdda vssa sampler
 xcomparator topp vcm cmp_h ib_comp vdda vssa comparator
 xdown cmp_h cmp vdda vddd vssa level_down
 

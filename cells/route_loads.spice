@@ -42,9 +42,13 @@ cc_topp_topb topp topb 0.3f
 .ends route_inputs
 
 * phase lines from the level shifters across the macro to their switches
-.subckt route_phases trk trkb top topb irst irstb rmp rmpb dn dnb up upb vssa
-cw_trk trk vssa 30f
-cw_trkb trkb vssa 30f
+.subckt route_phases trk0 trk0b trk1 trk1b trkc trkcb top topb irst irstb rmp rmpb dn dnb up upb vssa
+cw_trk0 trk0 vssa 30f
+cw_trk0b trk0b vssa 30f
+cw_trk1 trk1 vssa 30f
+cw_trk1b trk1b vssa 30f
+cw_trkc trkc vssa 30f
+cw_trkcb trkcb vssa 30f
 cw_top top vssa 30f
 cw_topb topb vssa 30f
 cw_irst irst vssa 30f
@@ -88,13 +92,13 @@ cw_ib_vtoi ib_vtoi vssa 20f
 .ends route_bias
 
 * Every route of the converter, on the nets of cells/lysramp.spice
-.subckt lysramp_routes ramp sum topp vcm trk trkb top topb irst irstb rmp rmpb dn dnb up upb
+.subckt lysramp_routes ramp sum topp vcm trk0 trk0b trk1 trk1b trkc trkcb top topb irst irstb rmp rmpb dn dnb up upb
 + trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b
 + iref pcas cmp ib_comp ib_int ib_vtoi vssa
 xramp ramp rmp vssa route_ramp
 xsum sum dn dnb vssa route_sum
 xinputs topp vcm top topb vssa route_inputs
-xphases trk trkb top topb irst irstb rmp rmpb dn dnb up upb vssa route_phases
+xphases trk0 trk0b trk1 trk1b trkc trkcb top topb irst irstb rmp rmpb dn dnb up upb vssa route_phases
 xtrims trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b trim4 trim4b trim5 trim5b vssa route_trims
 xoutput cmp vssa route_output
 xbias iref pcas ib_comp ib_int ib_vtoi vssa route_bias

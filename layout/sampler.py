@@ -23,62 +23,80 @@ box, hwire, vwire, via, pin, tie = block.box, block.hwire, block.vwire, block.vi
 # Rows from the south edge: substrate tie, NWell tie, switches with their tops aligned
 Y_TIE_P, Y_TIE_N = 1.2, 4.0
 Y_ROW, Y_ROW_TOP = 5.6, 9.6
-X_EAST = 47.2
 
-# Place each transmission gate's NMOS and PMOS side by side, the two PMOS in one NWell
-n_input = block.place("n_input", 2.0, Y_ROW)
-p_input = block.place("p_input", n_input.x1 + 2.2, Y_ROW)
-p_ramp = block.place("p_ramp", p_input.x1 + 1.4, Y_ROW_TOP - 2.5)
+# Place the calibration gate and vin1's gate west of vin0's, their PMOS back to back in one NWell
+n_cal = block.place("n_input", 2.0, Y_ROW)
+p_cal = block.place("p_input", n_cal.x1 + 2.2, Y_ROW)
+p_in1 = block.place("p_input", p_cal.x1 + 1.4, Y_ROW)
+n_in1 = block.place("n_input", p_in1.x1 + 2.2, Y_ROW)
+
+# Place vin0's gate and the ramp gate, the two PMOS in one NWell
+n_in0 = block.place("n_input", n_in1.x1 + 1.8, Y_ROW)
+p_in0 = block.place("p_input", n_in0.x1 + 2.2, Y_ROW)
+p_ramp = block.place("p_ramp", p_in0.x1 + 1.4, Y_ROW_TOP - 2.5)
 n_ramp = block.place("n_ramp", p_ramp.x1 + 2.2, Y_ROW_TOP - 2.5)
 
+# Everything from Cs east keeps its place beside vin0's gate
+X_SHIFT = n_in0.x0 - 2.0
+X_EAST = X_SHIFT + 47.2
+
 # Place the reset switch between its half-size dummies on one row, topp to the west
-X_RESET_ROW = 41.5
+X_RESET_ROW = X_SHIFT + 41.5
 dummy_topp = block.place("n_dummy", X_RESET_ROW, Y_ROW)
 reset = block.place("n_reset", dummy_topp.x1 + 0.6, Y_ROW)
 dummy_vcm = block.place("n_dummy", reset.x1 + 0.6, Y_ROW)
 
 # Draw the wells, the thick-oxide area and the ties
-box(NWELL, p_input.x0 - 1.0, Y_TIE_N - 1.0, p_ramp.x1 + 1.0, Y_ROW_TOP + 1.0)
+box(NWELL, p_cal.x0 - 1.0, Y_TIE_N - 1.0, p_in1.x1 + 1.0, Y_ROW_TOP + 1.0)
+box(NWELL, p_in0.x0 - 1.0, Y_TIE_N - 1.0, p_ramp.x1 + 1.0, Y_ROW_TOP + 1.0)
 box(TGO, 0.2, Y_TIE_P - 0.6, X_EAST - 0.2, Y_ROW_TOP + 1.2)
 tie(0.6, X_EAST - 0.6, Y_TIE_P, "p")
-tie(p_input.x0 - 0.2, p_ramp.x1 + 0.2, Y_TIE_N, "n")
+tie(p_cal.x0 - 0.2, p_in1.x1 + 0.2, Y_TIE_N, "n")
+tie(p_in0.x0 - 0.2, p_ramp.x1 + 0.2, Y_TIE_N, "n")
 
-# Join bottom on the odd strips of all four devices
+# Join bottom on the odd strips of all eight devices
+GATES = (n_cal, p_cal, p_in1, n_in1, n_in0, p_in0, p_ramp, n_ramp)
 Y_BOTTOM, Y_SOURCE = Y_ROW_TOP - 0.6, Y_ROW_TOP - 1.8
-hwire(2, n_input.strip(1), n_ramp.strip(n_ramp.fingers - 1), Y_BOTTOM)
-for device in (n_input, p_input, p_ramp, n_ramp):
+hwire(2, n_cal.strip(1), n_ramp.strip(n_ramp.fingers - 1), Y_BOTTOM)
+for device in GATES:
     for x in device.strips(1):
         via(x, Y_BOTTOM, 1)
 
-# Wire vin to the west edge and ramp down to the south edge on the even strips
+# Join each gate's sources on the even strips
+for west, east in ((n_cal, p_cal), (p_in1, n_in1), (n_in0, p_in0), (p_ramp, n_ramp)):
+    hwire(2, west.strip(0), east.strip(east.fingers), Y_SOURCE)
+    for device in (west, east):
+        for x in device.strips(0):
+            via(x, Y_SOURCE, 1)
+
+# Wire vcal to the west edge, and vin1, vin0 and ramp down to the south edge
 X_RAMP = n_ramp.x1 + 0.8
-hwire(2, 0.15, p_input.strip(p_input.fingers), Y_SOURCE)
-for device in (n_input, p_input):
-    for x in device.strips(0):
-        via(x, Y_SOURCE, 1)
-hwire(2, p_ramp.strip(0), X_RAMP, Y_SOURCE)
-for device in (p_ramp, n_ramp):
-    for x in device.strips(0):
-        via(x, Y_SOURCE, 1)
-via(X_RAMP, Y_SOURCE, 2)
-vwire(3, X_RAMP, 0.15, Y_SOURCE)
+hwire(2, 0.15, n_cal.strip(0), Y_SOURCE)
+hwire(2, n_ramp.strip(n_ramp.fingers), X_RAMP, Y_SOURCE)
+risers = {"vin1": n_in1.strip(n_in1.fingers), "vin0": n_in0.strip(0), "ramp": X_RAMP}
+for x in risers.values():
+    via(x, Y_SOURCE, 2)
+    vwire(3, x, 0.15, Y_SOURCE)
 
 # Take each gate strap down to its own pin
-risers = {}
-for name, device, index in (("trk", n_input, 1), ("trkb", p_input, 3), ("rmpb", p_ramp, 4), ("rmp", n_ramp, 2)):
+for name, device, index in (("trkc", n_cal, 1), ("trkcb", p_cal, 3), ("trk1b", p_in1, 3), ("trk1", n_in1, 1),
+                            ("trk0", n_in0, 1), ("trk0b", p_in0, 3), ("rmpb", p_ramp, 4), ("rmp", n_ramp, 2)):
     device.widen(device.strip(0), device.strip(device.fingers), "bottom")
     x, y = device.gate(index), device.gate_y("bottom")
     via(x, y, 1, 3)
     vwire(3, x, 0.15, y)
     risers[name] = x
 
-# Connect the NWell tie to vdda between the PMOS
-X_PMOS_GAP = (p_input.x1 + p_ramp.x0) / 2
+# Connect the NWell ties to vdda between the PMOS of each well
+X_PMOS_GAP = (p_in0.x1 + p_ramp.x0) / 2
+X_PMOS_GAP_WEST = (p_cal.x1 + p_in1.x0) / 2
 via(X_PMOS_GAP, Y_TIE_N, 1, 3)
 vwire(3, X_PMOS_GAP, 0.15, Y_TIE_N)
+via(X_PMOS_GAP_WEST, Y_TIE_N, 1)
+hwire(2, X_PMOS_GAP_WEST, X_PMOS_GAP, Y_TIE_N)
 
 # Place Cs above the gates and bring bottom up to its Metal5 plate
-CS_SIZE, X_CS, Y_CS = 36.5, 1.0, 12.0
+CS_SIZE, X_CS, Y_CS = 36.5, X_SHIFT + 1.0, 12.0
 cs = block.capacitor("sampler_cs", CS_SIZE)
 top.add(gdstk.Reference(cs, (X_CS, Y_CS)))
 via(X_PMOS_GAP, Y_BOTTOM, 2, 5)
@@ -127,12 +145,12 @@ via(reset.gate(0), Y_TOP_GATE, 1, 3)
 vwire(3, reset.gate(0), 0.15, Y_TOP_GATE)
 risers.update({"topb": dummy_vcm.gate(0), "top": reset.gate(0)})
 
-# Label the ports: phases, ramp and supplies at the south edge, vin west, topp and vcm east
-risers.update({"ramp": X_RAMP, "vdda": X_PMOS_GAP})
+# Label the ports: phases, vin0, vin1, ramp and supplies at the south edge, vcal west, topp and vcm east
+risers["vdda"] = X_PMOS_GAP
 for name, x in risers.items():
     pin(3, name, x - 0.15, 0, x + 0.15, 3.0)
 pin(3, "vssa", X_WALL - 0.5, 0, X_WALL + 0.5, 3.0)
-pin(2, "vin", 0, Y_SOURCE - 0.15, 0.6, Y_SOURCE + 0.15)
+pin(2, "vcal", 0, Y_SOURCE - 0.15, 0.6, Y_SOURCE + 0.15)
 pin(2, "vcm", X_EAST - 0.6, Y_TRACK - 0.15, X_EAST, Y_TRACK + 0.15)
 pin(5, "topp", X_EAST - 2.0, Y_EXIT - 0.5, X_EAST, Y_EXIT + 0.5)
 
