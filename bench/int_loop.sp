@@ -30,7 +30,12 @@ xcore_a sum_a ramp_a vcm_a vstart_a irst_a irstb_a ib_int_a vdda 0 ramp_core
 iref_a iref_a 0 dc 10u
 ipcas_a pcas_a 0 dc 2.5u
 xsource_a iref_a pcas_a sum_a low high low high vcm_a vdda 0 ramp_source
-xsampler_a vcm_a ramp_a top_a low high low high low high vcm_a vdda 0 sampler
+xsampler_a vcm_a vin1_a vcal_a ramp_a top_a low high low high low high low high low high vcm_a vdda 0 sampler
+* vin1 and vcal on their own sources, their gates off
+vvin1_a vin1_level_a 0 1.7
+rvin1_a vin1_level_a vin1_a 1k
+vvcal_a vcal_level_a 0 1.7
+rvcal_a vcal_level_a vcal_a 50
 rbleed_a top_a rest 1e9
 xcomp_a top_a vcm_a out_a ib_comp_a vdda 0 comparator
 xroute_ramp_a ramp_a low 0 route_ramp
@@ -51,7 +56,12 @@ xcore sum ramp vcm vstart irst irstb ib_int vdda 0 ramp_core
 iref iref 0 dc 10u
 ipcas pcas 0 dc 2.5u
 xsource iref pcas sum low high low high vcm vdda 0 ramp_source
-xsampler vcm ramp top low high high low low high vcm vdda 0 sampler
+xsampler vcm vin1 vcal ramp top low high low high low high high low low high vcm vdda 0 sampler
+* vin1 and vcal on their own sources, their gates off
+vvin1 vin1_level 0 1.7
+rvin1 vin1_level vin1 1k
+vvcal vcal_level 0 1.7
+rvcal vcal_level vcal 50
 rbleed top rest 1e9
 xcomp top vcm out ib_comp vdda 0 comparator
 xroute_ramp ramp high 0 route_ramp

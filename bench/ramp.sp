@@ -17,6 +17,11 @@ vref_src vref_in 0 1.2
 rref vref_in vref 1k
 vin_src vin_in 0 1.7
 rin vin_in vin 1k
+* vin1 and vcal, their gates held off in the sampler
+vin1_src vin1_in 0 1.7
+rin1 vin1_in vin1 1k
+vcal_src vcal_in 0 1.7
+rcal vcal_in vcal 50
 ibias vdda ibias dc 10u
 
 * trim bits at vddd levels
@@ -75,7 +80,7 @@ xsource iref_load pcas sum dn_h dnb_h up_h upb_h vcm vdda 0 ramp_source
 xcore sum ramp vcm vstart irst_h irstb_h ib_int vdda 0 ramp_core
 
 * load: sampler and comparator, comparator output into 20 fF
-xsampler vin ramp topp trk trkb rmp rmpb top topb vcm vdda 0 sampler
+xsampler vin vin1 vcal ramp topp trk trkb 0 vdda 0 vdda rmp rmpb top topb vcm vdda 0 sampler
 xcomp topp vcm cmp ib_comp vdda 0 comparator
 xcmp_load cmp 0 cap_cmim w=3.6u l=3.6u
 

@@ -57,8 +57,13 @@ rrise_int rise_int 0 100k
 xidle vref vcm sum low high low high vdda trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b
 + trim4 trim4b trim5 trim5b ib_comp ib_int source_leg
 xcore sum ramp vcm vstart low high ib_int vdda 0 ramp_core
-xsampler vin ramp topp low high high low low high vcm vdda 0 sampler
+xsampler vin vin1 vcal ramp topp low high low high low high high low low high vcm vdda 0 sampler
 vin_src vin 0 1.7
+* vin1 and vcal on their own sources, their gates off in both copies
+vin1_src vin1_level 0 1.7
+rin1 vin1_level vin1 1k
+vcal_src vcal_level 0 1.7
+rcal vcal_level vcal 50
 rbleed topp rest 1e9
 xcomp topp vcm cmp ib_comp vdda 0 comparator
 xroute_ramp ramp high 0 route_ramp
@@ -70,7 +75,7 @@ xroute_inputs topp vcm low high 0 route_inputs
 xidle_reset vref vcm sum_reset low high low high vdda trim0 trim0b trim1 trim1b trim2 trim2b trim3 trim3b
 + trim4 trim4b trim5 trim5b reset_comp reset_int source_leg
 xcore_reset sum_reset ramp_reset vcm vstart high low reset_int vdda 0 ramp_core
-xsampler_reset vcm ramp_reset topp_reset low high low high low high vcm vdda 0 sampler
+xsampler_reset vcm vin1 vcal ramp_reset topp_reset low high low high low high low high low high vcm vdda 0 sampler
 rbleed_reset topp_reset rest 1e9
 xcomp_reset topp_reset vcm cmp_reset reset_comp vdda 0 comparator
 xroute_ramp_reset ramp_reset low 0 route_ramp
