@@ -9,8 +9,14 @@ vdda_src vdda 0 pwl(0 0 100n {vdd})
 vddd_src vddd 0 pwl(0 0 100n {vddd})
 
 * bench levels through their source impedance
-* The deck that includes this file drives vin_drive.
+* The deck that includes this file drives vin_drive, the input of vin0.
+.param vin1_level = 1.05
+.param vcal_level = 1.70
 rin vin_drive vin 1k
+vin1_src vin1_drive 0 pwl(0 0 100n {vin1_level})
+rin1 vin1_drive vin1 1k
+vcal_src vcal_drive 0 pwl(0 0 100n {vcal_level})
+rcal vcal_drive vcal 50
 vcm_src vcm_drive 0 pwl(0 0 100n 1.5)
 rcm vcm_drive vcm 50
 vstart_src vstart_drive 0 pwl(0 0 100n 2.4875)
@@ -47,9 +53,10 @@ rtrim5 trim5_drive trim5 1k
 .include $ROOT/cells/lysramp.spice
 .include $ROOT/cells/route_loads.spice
 .include $ROOT/bench/ctrl.inc
-xadc vdda 0 vddd vin vcm vstart vref ibias trk top irst rmp dn up
+xadc vdda 0 vddd vin vin1 vcal vcm vstart vref ibias trk trk1 trkc top irst rmp dn up
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp lysramp
-xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk_h xadc.trkb_h xadc.top_h xadc.topb_h xadc.irst_h xadc.irstb_h
+xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk0_h xadc.trk0b_h xadc.trk1_h xadc.trk1b_h xadc.trkc_h xadc.trkcb_h
++ xadc.top_h xadc.topb_h xadc.irst_h xadc.irstb_h
 + xadc.rmp_h xadc.rmpb_h xadc.dn_h xadc.dnb_h xadc.up_h xadc.upb_h xadc.trim0_h xadc.trim0b_h xadc.trim1_h
 + xadc.trim1b_h xadc.trim2_h xadc.trim2b_h xadc.trim3_h xadc.trim3b_h xadc.trim4_h xadc.trim4b_h xadc.trim5_h
 + xadc.trim5b_h xadc.iref xadc.pcas xadc.cmp_h xadc.ib_comp xadc.ib_int xadc.ib_vtoi 0 lysramp_routes
@@ -58,3 +65,5 @@ cin_ctrl cmp 0 10f
 xctrl clk rst_n cmp trk top irst rmp dn up valid over under
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ctrl
+vtrk1_hold trk1 0 0
+vtrkc_hold trkc 0 0
