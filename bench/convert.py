@@ -15,6 +15,7 @@ CONV5_LEVELS = [1.05, 1.40, 1.70, 2.00, 2.35]
 CONV3_LEVELS = [1.05, 1.70, 2.35]
 FRAME_LEVELS = (2.35, 1.05)
 OFFSET_TRIM_CODE = 26
+COUNT_STEP_MV = 1e3 * measure.LSB_V / 2
 CONVERSION_FIGURES = ["count", "code", "valid", "over", "under"]
 
 
@@ -83,7 +84,8 @@ def agreement(trim_code, results):
 def offset():
     """Offset at 1.70 V of one mismatch sample: comparator, sampler and ramp shares summed."""
     comparator = simulate("comp_offset", deck_text("bench/comp_offset.sp"), ["offset_mv"])["offset_mv"]
-    sampler = simulate("sampler", deck_text("bench/sampler.sp"), ["sampler_offset_mv"])["sampler_offset_mv"]
+    paths = simulate("sampler", deck_text("bench/sampler.sp"), ["sampler_offset_mv", "path_vin1_mv", "path_vcal_mv"])
+    sampler = paths["sampler_offset_mv"]
     ramp = ramp_run("ramp", OFFSET_TRIM_CODE)
     slope = (ramp["fall_slope_mv_us"] + ramp["rise_slope_mv_us"]) / 2e3
     try:
@@ -94,6 +96,14 @@ def offset():
     print(f"sampler_offset_mv = {sampler:.4f}")
     print(f"ramp_offset_mv = {share:.4f}")
     print(f"offset_mv = {comparator + sampler + share:.4f}")
+
+    # Compare the channels and the calibration path under the same mismatch sample
+    # The stored correction carries the vcal path, so each input keeps its own difference from it;
+    # the larger one of the sample is judged, beside the count's step as a bound.
+    residuals = [-paths["path_vcal_mv"], paths["path_vin1_mv"] - paths["path_vcal_mv"]]
+    print(f"mux_difference_mv = {paths['path_vin1_mv']:.4f}")
+    print(f"cal_path_mv = {max(residuals, key=abs):.4f}")
+    print(f"count_step_mv = {COUNT_STEP_MV:.4f}")
 
 
 def trim_ends():

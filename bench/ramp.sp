@@ -92,6 +92,11 @@ xroute_inputs topp vcm top topb 0 route_inputs
 
 .save v(ramp) v(dn_h) v(vdda) i(viref)
 
+* Start the operating point from the reset levels. Without them one mismatch sample of the offset
+* bench (tt, seed 26) failed every operating-point method, and the samples that converge give the
+* same crossings with them.
+.nodeset v(ramp)=2.4875 v(sum)=2.4875
+
 * The ramp is linear between the switching events, so steps of up to 20 ns lose nothing in its
 * crossings: against 5 ns steps they moved by at most 0.05 ns, and the slopes by 0.001 mV/us.
 .tran 20n 6400n
