@@ -13,14 +13,17 @@ vcmp cmp_source 0 pulse(0 {vddd} 2033.7n 100p 100p 2882.4n 10u)
 rclk clk_source clk 1k
 rrst rst_source rst_n 1k
 rcmp cmp_source cmp 1k
+vsel sel 0 0
+vcal_req cal_req 0 0
 
-xctrl clk rst_n cmp trk top irst rmp dn up valid over under
+xctrl clk rst_n cmp sel cal_req trk0 trk1 trkc top irst rmp dn up valid over under
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
++ channel0 channel1 cal_done
 + ctrl
 
 .control
-save valid over under code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
+save valid over under channel0 channel1 cal_done code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
 + count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
 tran 1n 6400n
 
@@ -42,11 +45,15 @@ end
 let valid_out = v(valid)[last] gt 0.6
 let over_out = v(over)[last] gt 0.6
 let under_out = v(under)[last] gt 0.6
+let channel_out = (v(channel0)[last] gt 0.6) + 2 * (v(channel1)[last] gt 0.6)
+let cal_done_out = v(cal_done)[last] gt 0.6
 echo "code = $&code"
 echo "count = $&count"
 echo "valid = $&valid_out"
 echo "over = $&over_out"
 echo "under = $&under_out"
+echo "channel = $&channel_out"
+echo "cal_done = $&cal_done_out"
 .endc
 
 .end

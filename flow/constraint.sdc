@@ -27,11 +27,13 @@ set_load 0.010 [all_outputs]
 # Budget the ports
 # The budgets count from the mean clock arrival at the registers, so the tree's
 # latency counts neither for nor against them. The reset comes from the host's
-# reset synchroniser on clk and leaves 1.0 ns of the cycle to its recovery. The
-# outputs leave 1.5 ns for the level shifters and the host.
+# reset synchroniser on clk and leaves 1.0 ns of the cycle to its recovery. sel
+# and cal_req get the same budget although each enters a two-flop synchroniser,
+# because the host may drive them from clk as well. The outputs leave 1.5 ns for
+# the level shifters and the host.
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 1.0 [get_ports rst_n]
-set_input_delay {*}$outside -min 0.2 [get_ports rst_n]
+set_input_delay {*}$outside -max 1.0 [get_ports {rst_n sel cal_req}]
+set_input_delay {*}$outside -min 0.2 [get_ports {rst_n sel cal_req}]
 set_output_delay {*}$outside -max 1.5 [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 

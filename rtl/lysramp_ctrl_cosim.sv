@@ -4,11 +4,13 @@
 // is wrapped with exactly one input vector and one output vector. Both are
 // mapped most significant bit first.
 module lysramp_ctrl_cosim (
-    input  logic [2:0]  inputs,
-    output logic [30:0] outputs
+    input  logic [4:0]  inputs,
+    output logic [35:0] outputs
 );
 
-  logic        trk;
+  logic        trk0;
+  logic        trk1;
+  logic        trkc;
   logic        top;
   logic        irst;
   logic        rmp;
@@ -19,24 +21,32 @@ module lysramp_ctrl_cosim (
   logic        under;
   logic        over;
   logic        valid;
+  logic [1:0]  channel;
+  logic        cal_done;
 
   lysramp_ctrl controller (
-      .clk  (inputs[2]),
-      .rst_n(inputs[1]),
-      .cmp  (inputs[0]),
-      .trk  (trk),
-      .top  (top),
-      .irst (irst),
-      .rmp  (rmp),
-      .dn   (dn),
-      .up   (up),
-      .code (code),
-      .count(count),
-      .under(under),
-      .over (over),
-      .valid(valid)
+      .clk     (inputs[4]),
+      .rst_n   (inputs[3]),
+      .cmp     (inputs[2]),
+      .sel     (inputs[1]),
+      .cal_req (inputs[0]),
+      .trk0    (trk0),
+      .trk1    (trk1),
+      .trkc    (trkc),
+      .top     (top),
+      .irst    (irst),
+      .rmp     (rmp),
+      .dn      (dn),
+      .up      (up),
+      .code    (code),
+      .count   (count),
+      .under   (under),
+      .over    (over),
+      .valid   (valid),
+      .channel (channel),
+      .cal_done(cal_done)
   );
 
-  assign outputs = {trk, top, irst, rmp, dn, up, valid, over, under, code, count};
+  assign outputs = {trk0, trk1, trkc, top, irst, rmp, dn, up, valid, over, under, code, count, channel, cal_done};
 
 endmodule

@@ -1,4 +1,4 @@
-"""Controller tests: RTL known answers, reset and the d_cosim smoke deck."""
+"""Controller tests: RTL known answers, calibration, reset and the d_cosim smoke deck."""
 
 import re
 import shutil
@@ -29,6 +29,16 @@ CASES = [
     ("cut_at_close", 1500, 1000, 804, 338, 0, 0),
     ("high_at_opening", -40, 100, 0, 1023, 0, 1),
     ("high_all_frame", -200, 2600, 0, 1023, 0, 1),
+]
+
+# The correction is a quarter of the summed error against 1152, rounded half up, and
+# frame 6 converts a 1153-sample pulse with it.
+CAL_CASES = [
+    # name, vcal samples, corrected count, code
+    ("positive", (1160, 1163, 1157, 1171), 1142, 507),
+    ("negative_half", (1150, 1141, 1148, 1147), 1158, 515),
+    ("positive_half", (1152, 1152, 1152, 1158), 1151, 511),
+    ("ideal", (1152, 1152, 1152, 1152), 1153, 512),
 ]
 
 
@@ -81,6 +91,24 @@ def test_known_answer(testbench, name, first, samples, count, code, under, over)
     assert f"case: count = {count} code = {code} under = {under} over = {over}" in result.stdout
 
 
+@pytest.mark.parametrize("name, vcal, corrected, code", CAL_CASES, ids=[case[0] for case in CAL_CASES])
+def test_calibration_known_answer(testbench, name, vcal, corrected, code):
+    arguments = [f"+cal{index}={samples}" for index, samples in enumerate(vcal)]
+    result = run(["vvp", "-n", str(testbench), "+calibrate=1", *arguments, f"+corrected={corrected}",
+                  f"+corrected_code={code}"], testbench.parent)
+    assert result.returncode == 0
+    assert "FAIL" not in result.stdout
+    assert figures(result.stdout).get("failures") == 0
+    assert f"corrected: count = {corrected} code = {code} under = 0 over = 0" in result.stdout
+
+
+def test_calibration_wrong_answer_fails(testbench):
+    result = run(["vvp", "-n", str(testbench), "+calibrate=1", "+cal0=1160", "+cal1=1163", "+cal2=1157",
+                  "+cal3=1171", "+corrected=1143", "+corrected_code=507"], testbench.parent)
+    assert "FAIL corrected" in result.stdout
+    assert figures(result.stdout).get("failures") == 1
+
+
 def test_reset_leaves_no_unknown(tmp_path):
     require("iverilog")
     require("vvp")
@@ -118,3 +146,5 @@ def test_cosim_smoke(tmp_path):
     assert values.get("valid") == 1
     assert values.get("over") == 0
     assert values.get("under") == 0
+    assert values.get("channel") == 0
+    assert values.get("cal_done") == 0
