@@ -15,6 +15,8 @@ import ramp_noise  # noqa: E402
 MODEL_BINARY = os.path.join("build", "model", "model_tb")
 RAMP_LEVELS_MV = list(range(1000, 2451, 50))
 DELAY_LEVELS = (1.05, 1.70, 2.35)
+PATH_LEVEL = 1.70
+PATH_FIGURES = ["path_vin1_mv", "path_vcal_mv"]
 HISTORY_SLOPE_MV_NS = 0.546875
 SAMPLE_CAP_PF = 2.0
 BOLTZMANN = 1.380649e-23
@@ -53,10 +55,17 @@ def trip_delays(comparator, offset_mv):
 
 
 def sampler_runs(prefix):
-    """The sampler deck at each level of the comparator's table."""
+    """The sampler deck at each level of the comparator's table, with the path differences at 1.70 V."""
     return [(f"{prefix}_sampler_{delay_tag(level)}",
              simulation.set_param(simulation.deck_text("bench/sampler.sp"), "vin_level", level),
-             ["sampler_offset_mv", "plate_gain"]) for level in DELAY_LEVELS]
+             ["sampler_offset_mv", "plate_gain"] + (PATH_FIGURES if level == PATH_LEVEL else []))
+            for level in DELAY_LEVELS]
+
+
+def sampler_path(results):
+    """Held level through vin1 and through vcal less that through vin0, in mV, from sampler_runs."""
+    figures = results[DELAY_LEVELS.index(PATH_LEVEL)]
+    return figures["path_vin1_mv"], figures["path_vcal_mv"]
 
 
 def sampler_table(results):
@@ -122,6 +131,7 @@ def block_parameters(trim_code, prefix="model"):
         "ramp": table,
         "delay": delays,
         "sampler": sampler_table(samplers),
+        "sampler_path": sampler_path(samplers),
         "ramp_noise": ramp_noise_table(prefix, currents, table, ramp, noise["noise_bandwidth_mhz"]),
     }
 
@@ -140,6 +150,7 @@ def write_parameters(path, parameters, trim_code):
     lines += [f"ramp {level:.3f} {fall:.6f} {rise:.6f}" for level, fall, rise in parameters["ramp"]]
     lines += [f"delay {level:.3f} {fall:.6f} {rise:.6f}" for level, fall, rise in parameters["delay"]]
     lines += [f"sampler {level:.3f} {pedestal:.6f} {gain:.6f}" for level, pedestal, gain in parameters["sampler"]]
+    lines.append("sampler_path {:.6f} {:.6f}".format(*parameters["sampler_path"]))
     lines += [f"ramp_noise {level:.3f} {noise.fall_mv:.6f} {noise.rest_mv:.6f} {noise.correlation:.6f}"
               for level, noise in parameters["ramp_noise"]]
     with open(path, "w") as handle:

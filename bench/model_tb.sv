@@ -17,7 +17,11 @@ module model_tb;
   logic        clk = 1'b0;
   logic        rst_n = 1'b0;
   logic        cmp;
-  logic        trk;
+  logic        sel = 1'b0;
+  logic        cal_req = 1'b0;
+  logic        trk0;
+  logic        trk1;
+  logic        trkc;
   logic        top;
   logic        irst;
   logic        rmp;
@@ -28,29 +32,43 @@ module model_tb;
   logic        under;
   logic        over;
   logic        valid;
-  real         vin = 0.0;
+  logic [1:0]  channel;
+  logic        cal_done;
+  real         vin0 = 0.0;
+  real         vin1 = 0.0;
+  real         vcal = 1.70;
   real         levels[$];
 
   lysramp_ctrl controller (
-      .clk  (clk),
-      .rst_n(rst_n),
-      .cmp  (cmp),
-      .trk  (trk),
-      .top  (top),
-      .irst (irst),
-      .rmp  (rmp),
-      .dn   (dn),
-      .up   (up),
-      .code (code),
-      .count(count),
-      .under(under),
-      .over (over),
-      .valid(valid)
+      .clk     (clk),
+      .rst_n   (rst_n),
+      .cmp     (cmp),
+      .sel     (sel),
+      .cal_req (cal_req),
+      .trk0    (trk0),
+      .trk1    (trk1),
+      .trkc    (trkc),
+      .top     (top),
+      .irst    (irst),
+      .rmp     (rmp),
+      .dn      (dn),
+      .up      (up),
+      .code    (code),
+      .count   (count),
+      .under   (under),
+      .over    (over),
+      .valid   (valid),
+      .channel (channel),
+      .cal_done(cal_done)
   );
 
   lysramp_model converter (
-      .vin (vin),
-      .trk (trk),
+      .vin0(vin0),
+      .vin1(vin1),
+      .vcal(vcal),
+      .trk0(trk0),
+      .trk1(trk1),
+      .trkc(trkc),
       .top (top),
       .irst(irst),
       .rmp (rmp),
@@ -122,6 +140,7 @@ module model_tb;
     real             stop;
     real             amplitude;
     real             centre;
+    real             first_frame;
 
     // Read the plusargs
     params_name = required("params");
@@ -137,6 +156,15 @@ module model_tb;
       if (text != "0" && text != "1") $fatal(1, "model_tb: +noise=%s must be 0 or 1", text);
       noise = text == "1";
     end
+
+    // Convert vin1 instead when asked
+    // The controller reads sel through a synchroniser that reset clears, so
+    // the first frame after reset always converts vin0 and is not recorded.
+    if ($value$plusargs("sel=%s", text)) begin
+      if (text != "0" && text != "1") $fatal(1, "model_tb: +sel=%s must be 0 or 1", text);
+      sel = text == "1";
+    end
+    first_frame = sel ? FIRST_FRAME + FRAME : FIRST_FRAME;
 
     // Build the input levels
     if (mode == "sweep") begin
@@ -163,16 +191,21 @@ module model_tb;
     $fdisplay(fd, "# index vin_v code count under over valid");
 
     // Release reset between clock edges
-    vin = levels[0];
+    vin0 = levels[0];
+    vin1 = levels[0];
     wait_until(FIRST_FRAME - 1.25);
     rst_n = 1'b1;
 
     // Apply each level at its frame's start and record it after the next
     for (int index = 0; index <= levels.size(); index++) begin
-      wait_until(FIRST_FRAME + index * FRAME);
-      if (index < levels.size()) vin = levels[index];
+      wait_until(first_frame + index * FRAME);
+      if (index < levels.size()) begin
+        if (sel) vin1 = levels[index];
+        else vin0 = levels[index];
+      end
       if (index > 0) begin
-        wait_until(FIRST_FRAME + index * FRAME + READ_DELAY);
+        wait_until(first_frame + index * FRAME + READ_DELAY);
+        if (channel != {1'b0, sel}) $fatal(1, "model_tb: result %0d reads channel %0d, not %0d", index - 1, channel, sel);
         $fdisplay(fd, "%0d %.10e %0d %0d %0d %0d %0d", index - 1, levels[index - 1], code, count, under, over,
                   valid);
       end

@@ -3,8 +3,12 @@
 `timescale 1ns / 1fs
 
 module lysramp_model (
-    input  real  vin,
-    input  logic trk,
+    input  real  vin0,
+    input  real  vin1,
+    input  real  vcal,
+    input  logic trk0,
+    input  logic trk1,
+    input  logic trkc,
     input  logic top,
     input  logic irst,
     input  logic rmp,
@@ -20,11 +24,16 @@ module lysramp_model (
   logic holding;
   logic below;
 
-  // trk and irst are unused because the sample is fixed by top and the
-  // integrator's reset only sets the start level, which the parameters hold.
+  // irst is unused because the integrator's reset only sets the start level,
+  // which the parameters hold.
 
   sampler_model sampler (
-      .vin    (vin),
+      .vin0   (vin0),
+      .vin1   (vin1),
+      .vcal   (vcal),
+      .trk0   (trk0),
+      .trk1   (trk1),
+      .trkc   (trkc),
       .top    (top),
       .held   (held),
       .balance(balance),

@@ -16,6 +16,10 @@ package lysramp_model_pkg;
   real comparator_offset_mv;
   real comparator_noise_mv;
 
+  // Held level through vin1 and through vcal less that through vin0, at 1.70 V
+  real path_vin1_mv;
+  real path_vcal_mv;
+
   // Tables by level in volts
   real ramp_level[$];
   real ramp_fall_ns[$];

@@ -142,6 +142,7 @@ package model_params_pkg;
     string key_name;
     real   values[4];
     bit    seen[SCALARS];
+    bit    seen_path = 1'b0;
 
     ramp_level.delete();
     ramp_fall_ns.delete();
@@ -170,6 +171,15 @@ package model_params_pkg;
       // Check the key, the field count and the numbers
       key = -1;
       for (int index = 0; index < SCALARS; index++) if (key_name == scalar_name(index)) key = index;
+      if (key_name == "sampler_path") begin
+        if (words != 3)
+          $fatal(1, "model: %s line %0d: sampler_path needs VIN1_MV VCAL_MV", file_name, line_number);
+        if (seen_path) $fatal(1, "model: %s line %0d: sampler_path is given twice", file_name, line_number);
+        seen_path = 1'b1;
+        path_vin1_mv = to_number(word(line, 1), file_name, line_number);
+        path_vcal_mv = to_number(word(line, 2), file_name, line_number);
+        continue;
+      end
       if (key < 0 && table_values(key_name) == 0)
         $fatal(1, "model: %s line %0d: unknown key '%s'", file_name, line_number, key_name);
       if (key < 0 && words != table_values(key_name) + 2)
@@ -232,6 +242,7 @@ package model_params_pkg;
     // Check for missing and impossible values
     for (int index = 0; index < SCALARS; index++)
       if (!seen[index]) $fatal(1, "model: %s: %s is missing", file_name, scalar_name(index));
+    if (!seen_path) $fatal(1, "model: %s: sampler_path is missing", file_name);
     if (ramp_level.size() < 2) $fatal(1, "model: %s: the ramp table needs at least 2 lines", file_name);
     if (delay_level.size() < 1) $fatal(1, "model: %s: the delay table needs at least 1 line", file_name);
     if (sampler_level.size() < 1) $fatal(1, "model: %s: the sampler table needs at least 1 line", file_name);

@@ -67,6 +67,19 @@ def test_code_centres(tmp_path):
     assert (above["code"], above["count"], above["under"], above["over"]) == (1023, 0, 0, 1)
 
 
+def test_vin1_path_difference(tmp_path):
+    # vin1's path holds 1 LSB high, so its codes read one up; vin0 is unaffected
+    params = tmp_path / "params.txt"
+    params.write_text(IDEAL.read_text().replace("sampler_path 0.0 0.0", "sampler_path 1.3671875 -5.0"))
+    codes = [100, 511, 900]
+    levels = [centre(code) for code in codes]
+    first = convert(tmp_path, levels, params)
+    second = convert(tmp_path, levels, params, extra=["+sel=1"])
+    print(f"vin0 codes {[row['code'] for row in first]}, vin1 codes {[row['code'] for row in second]}")
+    assert [row["code"] for row in first] == codes
+    assert [row["code"] for row in second] == [code + 1 for code in codes]
+
+
 def test_unequal_delays(tmp_path):
     # A fall delay 10 ns longer than the rise delay narrows the pulse by four samples
     params = tmp_path / "params.txt"
@@ -168,8 +181,13 @@ def test_seeds(tmp_path):
     ("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.0 -0.1 0.0", "line 9: the ramp noise is negative"),
     ("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.1 0.1 1.5", "line 9: the ramp noise correlation lies outside"),
     ("ramp_noise 1.7 0.0 0.0 0.0", "ramp_noise 1.7 0.0", "line 9: ramp_noise needs LEVEL_V FALL_MV REST_MV CORRELATION"),
+    ("sampler_path 0.0 0.0\n", "", "sampler_path is missing"),
+    ("sampler_path 0.0 0.0", "sampler_path 0.0", "line 21: sampler_path needs VIN1_MV VCAL_MV"),
+    ("sampler_path 0.0 0.0", "sampler_path 0.0 -0.4mV", "line 21: '-0.4mV' is not a number"),
+    ("sampler_path 0.0 0.0", "sampler_path 0.0 0.0\nsampler_path 0.1 0.1", "line 22: sampler_path is given twice"),
 ], ids=["garbled", "missing_scalar", "unknown_key", "short_line", "descending", "no_delay", "no_sampler",
-        "short_sampler", "negative_gain", "no_ramp_noise", "negative_noise", "correlation", "short_noise"])
+        "short_sampler", "negative_gain", "no_ramp_noise", "negative_noise", "correlation", "short_noise",
+        "no_path", "short_path", "garbled_path", "path_twice"])
 def test_bad_params(tmp_path, old, new, message):
     assert old in IDEAL.read_text()
     params = tmp_path / "params.txt"
@@ -193,7 +211,9 @@ def test_missing_params(tmp_path):
     ([f"+params={IDEAL}", "+out=out.txt", "+mode=sweep", "+start=1", "+stop=2"], "+points is missing"),
     ([f"+params={IDEAL}", "+out=out.txt", "+mode=sine", "+samples=8", "+cycles=1", "+amplitude=0.5",
       "+centre=1.7", "+noise=2"], "+noise=2 must be 0 or 1"),
-], ids=["params", "points", "noise"])
+    ([f"+params={IDEAL}", "+out=out.txt", "+mode=sweep", "+start=1", "+stop=2", "+points=2", "+sel=2"],
+     "+sel=2 must be 0 or 1"),
+], ids=["params", "points", "noise", "sel"])
 def test_bad_plusargs(tmp_path, arguments, message):
     result = run(arguments, tmp_path)
     assert result.returncode != 0

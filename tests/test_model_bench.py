@@ -107,3 +107,22 @@ def test_trip_level_above_vcm_lengthens_the_fall_delay():
     for level, fall, rise in delays:
         assert fall == pytest.approx(13.0)
         assert rise == pytest.approx(10.0)
+
+
+def test_sampler_path_comes_from_the_1v70_run():
+    print("the path differences are read from the sampler run at 1.70 V only")
+    results = [{"path_vin1_mv": 9.0, "path_vcal_mv": 9.0}, {"path_vin1_mv": 0.21, "path_vcal_mv": -0.48}, {}]
+    assert model_run.sampler_path(results) == (0.21, -0.48)
+
+
+def test_written_parameters_hold_the_sampler_path(tmp_path, monkeypatch):
+    print("write_parameters writes one sampler_path line that the model reads")
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    parameters = {"temp_c": 27.0, "sample_cap_pf": 2.0, "start_v": 2.4875, "vertex_v": 0.9125,
+                  "comparator_offset_mv": 0.0, "comparator_noise_mv": 0.0, "ramp": [(1.0, 2720.0, 160.0)],
+                  "delay": [(1.7, 10.0, 10.0)], "sampler": [(1.7, 0.0, 1.0)], "sampler_path": (0.21, -0.48),
+                  "ramp_noise": [(1.7, model_run.ramp_noise.CrossingNoise(0.0, 0.0, 0.0, 0.0, 0.0, 0.0))]}
+    path = tmp_path / "params.txt"
+    model_run.write_parameters(path, parameters, 32)
+    lines = [line for line in path.read_text().splitlines() if line.startswith("sampler_path")]
+    assert lines == ["sampler_path 0.210000 -0.480000"]
