@@ -29,8 +29,9 @@ def main():
         sys.exit(f"logic_tb: the testbench failed with exit code {result.returncode}:\n{result.stderr}")
 
     # Read the totals; a missing total means the testbench did not finish
-    totals = dict(re.findall(r"^(checks|failures) = (\d+)\s*$", result.stdout, re.M))
-    if set(totals) != {"checks", "failures"} or int(totals["checks"]) == 0:
+    totals = dict(re.findall(r"^(checks|failures|cal_checks|cal_failures) = (\d+)\s*$", result.stdout, re.M))
+    if set(totals) != {"checks", "failures", "cal_checks", "cal_failures"} or 0 in (int(totals["checks"]),
+                                                                                  int(totals["cal_checks"])):
         sys.exit("logic_tb: the testbench printed no complete totals")
 
 
