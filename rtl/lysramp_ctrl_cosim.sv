@@ -1,11 +1,15 @@
 // lysramp controller for d_cosim
 
 // vlnggen orders d_cosim ports by Verilator's port list, so the controller
-// is wrapped with exactly one input vector and one output vector. Both are
-// mapped most significant bit first.
+// is wrapped with one input vector and its outputs in two vectors, mapped
+// most significant bit first. The shim reads each port's bits with a 32-bit
+// shift, so a port over 32 bits wide returns wrong bits. The two output
+// halves are declared in alphabetical order, which is also Verilator's order
+// for ports of one width.
 module lysramp_ctrl_cosim (
     input  logic [4:0]  inputs,
-    output logic [35:0] outputs
+    output logic [17:0] outputs_high,
+    output logic [17:0] outputs_low
 );
 
   logic        trk0;
@@ -47,6 +51,6 @@ module lysramp_ctrl_cosim (
       .cal_done(cal_done)
   );
 
-  assign outputs = {trk0, trk1, trkc, top, irst, rmp, dn, up, valid, over, under, code, count, channel, cal_done};
+  assign {outputs_high, outputs_low} = {trk0, trk1, trkc, top, irst, rmp, dn, up, valid, over, under, code, count, channel, cal_done};
 
 endmodule

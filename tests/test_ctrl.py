@@ -148,3 +148,4 @@ def test_cosim_smoke(tmp_path):
     assert values.get("under") == 0
     assert values.get("channel") == 0
     assert values.get("cal_done") == 0
+    assert values.get("tracking") == 2
