@@ -51,6 +51,7 @@ module lysramp_ctrl_cosim (
       .cal_done(cal_done)
   );
 
-  assign {outputs_high, outputs_low} = {trk0, trk1, trkc, top, irst, rmp, dn, up, valid, over, under, code, count, channel, cal_done};
+  assign {outputs_high, outputs_low} = {trk0, trk1, trkc, top, irst, rmp, dn, up, valid, over, under, code, count,
+                                        channel, cal_done};
 
 endmodule
