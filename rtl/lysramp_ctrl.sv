@@ -49,8 +49,8 @@ module lysramp_ctrl #(
   // The sum starts at four ideal counts plus one and each vcal count is
   // subtracted, so two arithmetic shifts right give minus the rounded mean
   // error directly and no negation is needed before the preload.
-  localparam logic [2:0]         CAL_FRAMES = 3'd4;
-  localparam logic signed [13:0] SUM_START  = 14'(4 * CAL_COUNT + 1);
+  localparam logic [2:0]         CAL_FRAMES  = 3'd4;
+  localparam logic signed [13:0] SUM_START   = 14'(4 * CAL_COUNT + 1);
   localparam logic [1:0]         HOLD_FRAMES = 2'd2;
 
   logic [10:0]        cycle;
@@ -102,6 +102,8 @@ module lysramp_ctrl #(
   end
 
   // Synchronise sel and cal_req
+  // Reset clears both synchronisers, so the first frame after reset always
+  // converts vin0 whatever sel holds.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       sel_sync     <= 2'b00;
