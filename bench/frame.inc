@@ -26,8 +26,21 @@ rref vref_drive vref 50
 ibias_src vdda ibias pwl(0 0 100n 10u)
 
 * clock and reset at vddd
-vclk clk 0 pulse(0 {vddd} 6997.5n 100p 100p 2.4n 5n)
-vrst rst_n 0 pwl(0 0 7000n 0 7000.1n {vddd})
+* A deck can release reset earlier, at the supply edge, by setting release.
+.param release = 7000n
+vclk clk 0 pulse(0 {vddd} {release-2.5n} 100p 100p 2.4n 5n)
+vrst rst_n 0 pwl(0 0 {release} 0 {release+0.1n} {vddd})
+
+* channel select and calibration request at vddd through 1 kOhm
+* sel changes from sel_first to sel_second at sel_change, and cal_req rises at cal_rise.
+.param sel_first = 0
+.param sel_second = 0
+.param sel_change = 1
+.param cal_rise = 1
+vsel_src sel_drive 0 pwl(0 0 100n {sel_first*vddd} {sel_change} {sel_first*vddd} {sel_change+100n} {sel_second*vddd})
+rsel sel_drive sel 1k
+vcal_req_src cal_req_drive 0 pwl(0 0 {cal_rise} 0 {cal_rise+100n} {vddd})
+rcal_req cal_req_drive cal_req 1k
 
 * static trim bits
 .param trim_bit0 = {trim_code - 2*floor(trim_code/2)}
@@ -53,7 +66,7 @@ rtrim5 trim5_drive trim5 1k
 .include $ROOT/cells/lysramp.spice
 .include $ROOT/cells/route_loads.spice
 .include $ROOT/bench/ctrl.inc
-xadc vdda 0 vddd vin vin1 vcal vcm vstart vref ibias trk trk1 trkc top irst rmp dn up
+xadc vdda 0 vddd vin vin1 vcal vcm vstart vref ibias trk0 trk1 trkc top irst rmp dn up
 + trim0 trim1 trim2 trim3 trim4 trim5 cmp lysramp
 xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk0_h xadc.trk0b_h xadc.trk1_h xadc.trk1b_h xadc.trkc_h xadc.trkcb_h
 + xadc.top_h xadc.topb_h xadc.irst_h xadc.irstb_h
@@ -62,8 +75,7 @@ xroutes xadc.ramp xadc.sum xadc.topp vcm xadc.trk0_h xadc.trk0b_h xadc.trk1_h xa
 + xadc.trim5b_h xadc.iref xadc.pcas xadc.cmp_h xadc.ib_comp xadc.ib_int xadc.ib_vtoi 0 lysramp_routes
 * cmp into the controller's input: its two synchronisers' first stages and their wire
 cin_ctrl cmp 0 10f
-xctrl clk rst_n cmp trk top irst rmp dn up valid over under
+xctrl clk rst_n cmp sel cal_req trk0 trk1 trkc top irst rmp dn up valid over under
 + code0 code1 code2 code3 code4 code5 code6 code7 code8 code9
-+ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11 ctrl
-vtrk1_hold trk1 0 0
-vtrkc_hold trkc 0 0
++ count0 count1 count2 count3 count4 count5 count6 count7 count8 count9 count10 count11
++ channel0 channel1 cal_done ctrl

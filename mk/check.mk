@@ -39,6 +39,17 @@ frames: all
 
 .PHONY: frames
 
+# A change of channel between frames without reset, both ways, at tt and slow_cold, outside CI
+channels: all
+	signoff sim signoff/lysramp.toml channels --corner tt,slow_cold -j 2 --out build/signoff/channels
+
+# The whole calibration from the supply edge at tt and slow_cold, outside CI because each run takes
+# seven frames
+calibrate: all
+	signoff sim signoff/lysramp.toml calibrate --corner tt,slow_cold -j 2 --out build/signoff/calibrate
+
+.PHONY: channels calibrate
+
 # Each block's short benches at the corner crossings, outside CI
 CROSSING_BENCHES := level_up comparator sampler int_loop vtoi_loop startup ramp comp_noise
 crossings: all

@@ -57,6 +57,23 @@ def count_to_code(count):
     return min(max((int(count) - COUNT_OFFSET) // 2, 0), 1023)
 
 
+def calibrated(vcal_counts, count, cal_count=1152):
+    """Correction and corrected count and code, as the controller forms them from four vcal counts.
+
+    The controller presets its sum to four ideal counts plus one, subtracts each raw vcal count and
+    shifts right twice, so it preloads floor((4 cal_count + 1 - sum) / 4), minus the rounded mean
+    error, and a corrected count below zero reads 0.
+    """
+    if len(vcal_counts) != 4:
+        raise MeasureError(f"a calibration takes four vcal counts, got {len(vcal_counts)}")
+    for value in list(vcal_counts) + [count]:
+        if value != int(value) or value < 0:
+            raise MeasureError(f"counts must be whole numbers of edges, got {value}")
+    preload = (4 * cal_count + 1 - sum(int(value) for value in vcal_counts)) // 4
+    corrected = max(int(count) + preload, 0)
+    return -preload, corrected, count_to_code(corrected)
+
+
 def worst_error(levels, codes):
     """Largest code error against the ideal transfer, as (abs error, signed error, level)."""
     if len(levels) != len(codes) or not levels:

@@ -186,3 +186,26 @@ def test_model_differences_read_half_lsb_that_codes_hide():
 def test_model_differences_reject_bad_input(transistor, model):
     with pytest.raises(measure.MeasureError):
         measure.model_differences(transistor, model)
+
+
+def test_calibration_subtracts_the_rounded_mean_error():
+    print("calibration: known answers in both directions")
+    # vcal reads 3 counts high, so 3 counts come off
+    assert measure.calibrated([1155] * 4, 1150) == (3, 1147, 509)
+    # vcal reads 5 counts low, so 5 counts are added
+    assert measure.calibrated([1147] * 4, 1150) == (-5, 1155, 513)
+    # a summed error of -22 rounds half up to -5, and +22 to +6
+    assert measure.calibrated([1147, 1147, 1146, 1146], 1152)[0] == -5
+    assert measure.calibrated([1157, 1157, 1158, 1158], 1152)[0] == 6
+
+
+def test_calibration_holds_a_negative_count_at_zero():
+    print("calibration: a count below zero reads 0")
+    assert measure.calibrated([1160] * 4, 5) == (8, 0, 0)
+
+
+@pytest.mark.parametrize("counts, count", [([1152] * 3, 1152), ([1152] * 4, 1152.5), ([1152, 1152, -1, 1152], 1152)])
+def test_calibration_refuses_bad_counts(counts, count):
+    print(f"calibration: refuses {counts} and {count}")
+    with pytest.raises(measure.MeasureError):
+        measure.calibrated(counts, count)
