@@ -337,3 +337,112 @@ flicker noise.
        largest contributors; the noise is integrated from the SNDR record's first bin (39 Hz).
      - project row ramp_noise (at most 0.2 mV) with the startup, offset, gain_error, trim_range
        and trim-span rows, every corner. In CI (2026-12-25) ramp_noise reads 0.131 to 0.170 mV, startup 2.36 to 3.59 us, trim_range 3 to 58, trim_span_fast 2.88% and trim_span_slow 2.98%, gain_error at most 0.86% and the offset row -8.78 mV.
+
+
+The last leaves drawn
+---------------------
+
+The plan for drawing vtoi, bias, level_up and level_down and assembling the macro was read
+against the landed circuit. Its findings that concern the leaves are below, and those that concern
+the macro stay with the macro. vtoi, bias and level_up were drawn in one round, and every bench of
+the converter now holds only merged extractions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - MA3
+     - A bias row of 2% is out of reach on the landed circuit: each output into its consumer's
+       input diode reads +1.7% to +3.3% from channel-length modulation, and drawing cannot change
+       it. The extracted cell puts 0.95 to 1.85 V of drain difference behind it (pref at 1.95 V
+       to 2.66 V, outputs at 0.80 to 1.00 V), where the plan said 1.4 to 1.8 V.
+     - medium
+     - The row is 5%, the error that the consumers' speed and bandwidth rows already carry. A
+       cascoded copy is the way to 1% if a later row needs it.
+     - bias_copy_error in ``signoff/bias.toml`` at every corner. In CI (2026-12-25, the last run) it reads +1.67% (slow_hot) to +3.27% (fast_cold).
+   * - MA7
+     - Twelve level shifters are too few once the second input and the calibration bring their
+       own gate controls.
+     - low
+     - level_up is drawn once as a row cell, with its rails across it and its NWells 0.9 um
+       inside the west and east edges, so that one copy can be placed for every control and trim
+       bit. A scratch row of level_down, two level_up copies, a mirrored copy and level_down
+       again was clean in the kit's KLayout decks.
+     - level_up's rows in ``signoff/level_up.toml``; cells/lysramp.spice holds fourteen copies
+       since the modes (trk0, trk1 and trkc among them); the macro's DRC and LVS with one copy
+       for every bit, once it is assembled. In CI (2026-12-25, the last run) level_up_rise and level_up_fall read at most 1.53 ns and 2.06 ns on the extracted cell.
+   * - MA8
+     - level_up_wide_pullup patched the schematic only, so with the extracted cell simulated the
+       row would either miss it or fail only on a netlist that no longer matches.
+     - low
+     - The patch widens the pull-ups in ``layout/level_up.py`` as well, the fault builds with
+       ``make layout``, and signoff extracts the patched layout again, which LVS matches.
+     - the fault run of ``signoff/level_up.toml``, caught by level_up_fall on the extracted
+       cell. In CI (2026-12-25, the last run) the fault was caught.
+
+
+The two modes
+-------------
+
+The plan for the second multiplexed input and the foreground offset calibration was read before
+either was built. Each finding below was fixed in the plan and keeps its test or run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - MC1
+     - The calibrated-offset target was below the count's step. The pulse centre sits on a clock
+       edge or between two, so the residual after calibration spreads evenly over +/-0.684 mV
+       and four noiseless frames read the same count. The offset bench has no counter, so a
+       Gaussian taken from it would read whatever quantizer it assumed.
+     - high
+     - The count's step is a bound (0.684 mV), and only the vcal and vin path difference, from
+       the sampler deck that holds all three paths under each seed, is a distribution. Their sum
+       stays within 1 mV.
+     - project row cal_offset at every corner. In CI (2026-12-25, the last run) the path part reads at most -0.090 mV (fast_cold) against 0.316 mV, so the calibrated offset is at most 0.774 mV.
+   * - MC2
+     - The calibration could sum the wrong frames. A cal_req during a frame converting vin1 at
+       2.35 V, with the count latched a frame late, would sum that frame with three vcal frames,
+       and a recalibration summing corrected counts would store about zero.
+     - high
+     - Each frame's source is tagged and the tag travels with its count to the result and its
+       channel output. Only vcal-tagged raw counts are summed, vcal frames are never corrected,
+       and the correction is replaced in one step once the four frames are in.
+     - project row cal_logic: unequal counts before, during and after calibration, cal_req in
+       mid-frame and during a calibration, a recalibration with a correction stored. In CI (2026-12-25, the last run) cal_logic reads 0 failures of 334 checks, and the planted fault cal_sum_not_cleared was caught.
+   * - MC3
+     - A calibration at power-up stores the ramp's start-up error, about 25 LSB, if cal_req
+       follows the reset release at the supply edge.
+     - high
+     - The first two frames after reset are never vcal frames (12.5 us against the start-up
+       row's worst settling).
+     - cal_logic's start-up hold cases; ``make calibrate`` releases reset at the supply edge
+       and records the codes. ``make calibrate`` (2026-12-25) read the first frame after the supply edge 76 LSB (tt) and 61 LSB (slow_cold) low, and the corrected code 512 at both.
+   * - MC4
+     - A signed subtraction and range checks after the count's addition would give a second
+       carry chain, about 5.5 to 6 ns against 4.5 ns, and sel and cal_req had no input delay.
+     - medium
+     - The rising-edge counter is preloaded with minus the correction at the window's opening,
+       13 bits signed; the sum is taken from the registered count; sel and cal_req have input
+       delays and two-flop synchronisers.
+     - flow_routed, flow_setup and flow_hold with the added logic. In CI (2026-12-25, the last run) 0 violations, +0.259 ns of setup and +0.058 ns of hold slack.
+   * - MC5
+     - A five-frame calibration on transistors takes about half an hour a corner, and rerunning
+       the 30-sample offset bench for cal_offset and mux_match would add about 46 CPU-minutes
+       each.
+     - high
+     - cal_conv is one vcal frame beside conv3's own conversion of 1.70 V; the whole sequence is
+       ``make calibrate``, run and recorded. mux_match and cal_offset take their figures from
+       the offset bench's own sampler deck under its seeds.
+     - the CI time with its core count in the design notes. The last CI took 37.8 minutes on 8 cores and 225 busy CPU-minutes, over the 30 minutes that CI may take; the benches are still to be shortened (design notes, CI time).

@@ -115,6 +115,105 @@ level_down (`layout/level_down.py`) is 6.40 um by 8.60 um (55.04 um2). It is dra
 
 The row level_down_delay (`signoff/level_down.toml`) drives in through 1 kOhm and a kit inverter of the comparator's output size, loads cmp with the controller's 10 fF, and times from in at half of vdda to cmp at half of vddd. The fall is the slower edge at every corner. The row reads 0.487 ns (tt), 0.902 ns (slow_cold), 0.906 ns (slow_hot) and 0.276 ns (fast_cold) on the extracted cell, against 3 ns (`signoff run signoff/level_down.toml` in the clean-clone CI run of 2026-12-25).
 
+## Layout of vtoi
+
+vtoi is drawn by `layout/vtoi.py` and is 100.60 um by 56.47 um (5680.9 um2, vtoi.area_um2). The west half holds the resistor string and its trim switches, and the east half the op-amp, the follower and the Miller capacitor. The extraction holds 300.41 fF of wiring (vtoi.wiring_fF), of which 191 fF lies on vssa, 17.2 fF on first, 13.0 fF on fb, 11.3 fF on miller and 7.2 fF on gate. gate couples 1.01 fF into first and 0.05 fF into miller (`signoff run signoff/vtoi.toml`, 2026-12-25).
+
+The rppd string is one row of 22 bars, 1 um wide at 2 um pitch, with a dummy bar shorted to vssa at each end. From the west (grounded) end the row holds trim0 to trim3 as one bar each (3.51u, 7.15u, 14.44u and 29.01u), trim4 as two 28.94u bars, trim5 as four 28.92u bars and the four fixed quarters as three 27.84u bars each. The rhigh bar (xr_tc) sits 2.5 um east of the dummy at the fixed end, so it sees the same temperature as the fixed bars. The six trim switches lie in one row under the string. Each segment node comes down on its own Metal3 riser to a Metal2 bus, which joins it to the two switches that meet there, and each complement bit runs on its own track under the switches to the west edge. The true bits reach no device in the schematic, so their pins are only labelled on the west edge.
+
+The PMOS input pair is one 10-finger diffusion, A B B A in two-finger units (A for xmp_inn and B for xmp_inp) between two dummy fingers held off at vdda. The NMOS load is interdigitated A B B A on one 4-finger diffusion (xmn_mirror on the outer fingers). The output stage, the follower and the nulling resistor sit at the west end of the op-amp, so the gate net is one Metal3 riser from the drive drains through the source drain to the resistor's end, with a short Metal2 stub to the follower's gate. The Miller capacitor lies east of the resistor over no device. Its top plate (first) comes down in TopMetal1 to its own riser, and its bottom plate (miller) reaches the resistor in Metal5, away from the gate riser.
+
+The architecture's 4:1 output mirror with its cascodes no longer exists in vtoi. The follower's drain (iref) draws its current straight from ramp_source's cascoded PMOS reference leg, so vtoi has no output mirror to draw.
+
+**Schematic changes.**
+
+The schematic lists the segments as drawn, because LVS compares resistor sizes within 1% after merging series bars.
+
+| Resistor | Before | Drawn |
+|---|---|---|
+| xr_fix0 to xr_fix3 | 84.05u | three 27.84u bars each |
+| xr_trim5 | 116.49u | four 28.92u bars |
+| xr_trim4 | 58.16u | two 28.94u bars |
+| xrz | 58u | two 28.86u bars |
+
+Each bar adds two contacts (about 70 Ohm), so each split bar is shortened to keep its resistor's value. With the typical resistor models at 27 C the split resistors are within 0.02% of the single bars. The contacts' temperature coefficient (-950 ppm/K) and corner spread differ from the body's, so with more contacts the split resistors read 0.10% to 0.13% low at wcs and 125 C (slow_hot), within 0.03% at wcs and -40 C (slow_cold) and 0.08% to 0.14% high at bcs and -40 C (fast_cold). These figures come from a scratch ngspice deck of the single and split resistors on the kit's models (2026-12-25). The converter's vtoi_loop bench moved iref by -0.01% (tt), 0.00% (slow_cold), +0.09% (slow_hot) and -0.12% (fast_cold) and the phase margin by at most 0.04 degrees against the single bars (`signoff sim signoff/lysramp.toml vtoi_loop`, schematic vtoi, 2026-12-25). The trim takes that shift.
+
+The input pair's two end dummy fingers are listed as xmp_pair_dummy (10u/1u, 2 fingers, from tail to vdda with gate at vdda), as the comparator's schematic lists its own.
+
+**Problems met.**
+
+- The first LVS found six PMOS against five, and tail with four source/drain connections against three. The pair's dummy fingers are off devices from tail to vdda, which LVS keeps. They are now in the schematic.
+- DRC found M2.d on the iref landing over the follower's drain (a 0.3 um square). The landing is now 0.8 um long.
+- DRC found TV1.d on the first stack, where TopMetal1 enclosed the TopVia1 by 0.40 um. The TopMetal1 stub now reaches 0.5 um past the cut.
+- The trim bench first read the follower's headroom as -1.2 V. A vector named iref in the deck's control block hid the node voltage v(iref). The vector was renamed.
+
+**Trim steps on the extracted cell.**
+
+The row measures iref at each of the 64 codes in one dc sweep of the code, with the bits and their complements as static vdda levels through 1 kOhm. iref draws from a kit copy of ramp_source's reference leg (xmp_ref 17.22u/12u, 3 fingers, under the 24u/1u cascode whose gate is the 1u/7u pcas diode fed by vtoi's pcas), and ib comes from a kit copy of the bias block's vtoi output chain fed by 10 uA. A step is the fall of iref from code k to k + 1 in % of iref at code k.
+
+| Corner | Smallest step | Largest step | iref at code 0 | iref at code 63 | Least iref - fb |
+|---|---|---|---|---|---|
+| tt | 0.605% | 0.967% | 12.48 uA | 7.74 uA | 0.63 V |
+| slow_cold | 0.595% | 0.943% | 11.11 uA | 6.97 uA | 0.34 V |
+| slow_hot | 0.593% | 0.973% | 11.26 uA | 6.95 uA | 0.28 V |
+| fast_cold | 0.600% | 0.987% | 14.01 uA | 8.67 uA | 0.99 V |
+
+Every step is a fall at every corner (no non-positive step), against 0.4% to 1.2% (`signoff run signoff/vtoi.toml`, 2026-12-25, which ended SIGNOFF PASS). The least headroom across the follower, 0.28 V at slow_hot and code 0, is still about 1.7 times its saturation voltage at gm/ID 12. The bench takes about 2 s a corner. The schematic gives the same figures, because the dc sweep sees no wiring capacitance.
+
+## Layout of bias
+
+bias (`layout/bias.py`) is 117.18 um by 15.00 um (1757.7 um2, bias.area_um2). The PMOS reference diode xmp_ref and the three outputs xmp_comp, xmp_int and xmp_vtoi are one 26-finger device of 5u/4u fingers on one diffusion, with a dummy finger at each end. The 24 active fingers form twelve units of two fingers, each unit on its own drain strip between vdda source strips, in the order R C I V I C V R V R C I (R for xmp_ref, C for ib_comp, I for ib_int, V for ib_vtoi). Each device's three units sit on position sums of 16 or 17 against an ideal 16.5, so every centroid lies within a sixth of a unit of the row's centre. The NMOS input diode xmn_in and its copy xmn_ref sit centred under it as one 6-finger device of 4u/4u fingers, common-centroid (A B B A with A for xmn_in) between a dummy finger at each end. The drains leave on Metal2 tracks across each row, pref rises from the NMOS row to the PMOS gate strap in Metal3, ibias is labelled at the west edge and the three outputs at the east edge, and vssa and vdda are Metal2 rails over the substrate and NWell ties.
+
+Both rows end on a dummy that is shorted on itself, so LVS drops it and the schematic keeps its six devices. The PMOS row ends on vdda source strips, and each dummy's gate and outer strip are joined to them. The NMOS row's common-centroid order ends on ibias drain strips, so every gate of that row (the dummies' too) is on ibias and each dummy's outer strip is joined to the gate strap. The merged extraction holds the two dummies as 10u/4u (vdda) and 8u/4u (ibias) devices with drain and source on one net, eight devices in all.
+
+- DRC (the kit's deck and the own rule script) and LVS passed on the first drawing, and nothing was changed for them.
+- Magic gives each self-shorted dummy more junction area than its strips hold: 61.4 pm2 and 421 um of perimeter on the vdda dummy, which is the NWell tie's diffusion, and 12.35 pm2 and 86.5 um on the ibias dummy. Both are junctions from a net to its own well or to vssa. The ibias one adds a few fF and no measurable leakage, since the copy error at slow_hot (125 C) agrees with the schematic's within 0.01 points.
+
+The extraction holds 125.41 fF of wiring (bias.wiring_fF), of which 66.2 fF lies from pref to vdda along the PMOS row's tracks and 18.6 fF from ibias to vssa along its track to the west edge (`signoff run signoff/bias.toml`, 2026-12-25).
+
+The row bias_copy_error takes each output's current into a kit copy of its consumer's input diode (the comparator's xmb_diode, 4u/2u, and the 8u/2u xmn_bias of ramp_core and of vtoi), with ibias from a 10 uA current source with 20 MOhm across it, and measures each copy against the current that actually flows into ibias (10.10 to 10.14 uA). On the extracted layout (`signoff run signoff/bias.toml`, 2026-12-25) it reads:
+
+| Corner | ibias (uA) | ib_comp error | ib_int error | ib_vtoi error | Worst |
+|---|---|---|---|---|---|
+| tt | 10.119 | +2.34% | +2.36% | +2.36% | +2.36% |
+| slow_cold | 10.100 | +1.76% | +1.78% | +1.78% | +1.78% |
+| slow_hot | 10.103 | +1.65% | +1.67% | +1.67% | +1.67% |
+| fast_cold | 10.136 | +3.25% | +3.27% | +3.27% | +3.27% |
+
+The limit is 5% either way. Every error is positive, from channel-length modulation. The outputs sit at the consumers' diode voltages (0.80 to 1.00 V) and pref at 1.95 V (slow_cold) to 2.66 V (fast_cold), so each output sees 0.95 to 1.85 V more drain-source voltage than xmp_ref, and the error grows with that difference. ib_int and ib_vtoi read alike because their loads are the same device. The figures equal the schematic's within 0.02 points, so the drawing adds no error of its own.
+
+The design review's MA3 gives the drain difference behind these errors as 1.4 to 1.8 V. On the extracted cell pref reads 1.95 V (slow_cold) to 2.66 V (fast_cold) against outputs at 0.80 to 1.00 V, so the difference is 0.95 to 1.85 V (scratch copies of the bench with v(xdut.pref) printed, 2026-12-25). The review's percentages stand.
+
+## Layout of level_up
+
+level_up (`layout/level_up.py`) is 26.54 um by 13.195 um (350.2 um2, level_up.area_um2). It is a row cell. The supplies run across it as 0.3 um Metal2 rails (vssa at y = 0.6 um on the substrate tie, vddd at 11.395 um on the input inverter's NWell tie and vdda at 12.195 um on the ties of the two outer NWells). in enters on the south edge and out and outb leave on the north edge, all three in Metal3. The input inverter sits on the cell's axis in an NWell of its own at vddd, 1.8 um clear of the two vdda NWells (NW.b1). Each side holds the pull-down under its pull-up, the first output stage and the second, and the east side is the mirror image of the west (q and out to the west, qb and outb to the east). The NMOS row has its tops aligned and the PMOS row its bottoms, so every gate strap faces one channel of four Metal2 tracks. Every NWell stays 0.9 um inside the west and east edges, half of NW.b1. The row heights follow the tallest device of each row, so a resized device moves the ties and rails instead of running into them.
+
+| Port | Layer | Edge |
+|---|---|---|
+| in | Metal3 | south, 0.83 um east of the axis |
+| out | Metal3 | north, west side |
+| outb | Metal3 | north, east side |
+| vssa, vddd, vdda | Metal2 | rails across the cell, west to east |
+
+The cross-coupling lines are the only part that is not mirrored. q runs from the west first stage's gate to the east pull-up's gate, and qb as its mirror image one track (0.6 um) higher, because two nets can't cross the axis as mirror images of each other on one layer. The extraction holds 29.59 fF of wiring (level_up.wiring_fF), with 5.61 fF on q against 5.55 fF on qb, 3.58 fF on each of out_mid and outb_mid, and 2.23 fF on each of out and outb. in (4.22 fF) and inb (3.55 fF) differ, because in comes up from the south edge while inb runs along the axis. The merged extraction (`make extracted`) holds 14 devices, as the schematic does.
+
+The first drawing passed DRC, LVS and the rule bench, so no layout failure was met. A scratch row of the cell (level_down, two level_up copies side by side, a mirrored level_up and level_down again) was clean in the kit's three KLayout decks as signoff runs them (2026-12-25), which covers abutment in both flips and beside level_down's vddd NWell. The cell is taller than level_down (8.6 um), so their rails don't line up in one row.
+
+- Moving the level_up bench out of the converter's configuration stopped `make crossings`, because `bench/crossings.toml` includes that configuration and names the bench. The crossing configuration now carries the bench and its three rows, on the cell that the converter simulates (the schematic when this was written, now its merged extraction). At slow_bcs the schematic read 1.43 ns, as before (`signoff sim bench/crossings.toml level_up --corner slow_bcs`, 2026-12-25).
+
+The rows on the extracted cell (`signoff run signoff/level_up.toml -j 2`, 2026-12-25, SIGNOFF PASS) read as follows. The largest delays are 1.53 ns rising and 2.06 ns falling at slow_hot and 3.0 V, against 3 ns, and the swing is 100% everywhere.
+
+| Corner | vdda | Rise (ns) | Fall (ns) | Swing (%) |
+|---|---|---|---|---|
+| tt | 3.0 / 3.3 / 3.6 V | 1.038 / 0.949 / 0.882 | 1.344 / 1.249 / 1.180 | 100 |
+| slow_cold | 3.0 / 3.3 / 3.6 V | 1.033 / 0.957 / 0.905 | 1.759 / 1.684 / 1.634 | 100 |
+| slow_hot | 3.0 / 3.3 / 3.6 V | 1.528 / 1.404 / 1.312 | 2.061 / 1.938 / 1.851 | 100 |
+| fast_cold | 3.0 / 3.3 / 3.6 V | 0.761 / 0.699 / 0.652 | 0.924 / 0.856 / 0.805 | 100 |
+
+Against the schematic (`signoff sim signoff/level_up.toml level_up --schematic`, 2026-12-25) the extraction adds 0.02 to 0.07 ns to the rise delay and 0.06 to 0.21 ns to the fall delay. The largest schematic figures are 1.46 ns and 1.85 ns at slow_hot and 3.0 V.
+
+The planted fault level_up_wide_pullup widens both pull-ups from 0.7 um to 7 um in the schematic and in the layout script, and builds with `make layout`. signoff extracts the patched layout again in the fault's copy. There the extraction holds the 7 um pull-ups and LVS matches, so the row sees them on the extracted cell. level_up_fall reads 8.35 ns and 15.13 ns at slow_cold (3.0 V and 3.3 V) and 5.32 to 9.70 ns at slow_hot. At slow_cold and 3.6 V the latch never flips, so the run gives no value. The fault is caught (same run).
+
 ## Simulating the drawn blocks
 
 Magic writes each finger of a drawn transistor as its own instance, so the four extracted blocks held 275 transistor instances against 80 in their schematics, and every transient grew slower. The first clean-clone CI run with all four blocks extracted finger by finger (2026-12-24, 8 cores, two small side runs beside it) took 2122 s for `make check` and about 222 busy CPU-minutes, against the limit of 30 minutes. Every bench that holds the drawn blocks now simulates Magic's extraction with each transistor's fingers merged into one device (`scripts/merge_fingers.py`, run by `make layout` on the output of `signoff extract`): fingers that share gate, bulk, model, length and finger width and join the same two nets become one instance with ng fingers, the total width and the summed junction areas and perimeters, and every wiring capacitor stays. signoff checks the merged netlist against the schematic (LVS) in every run. The four blocks then hold 85 transistors.
@@ -210,7 +309,7 @@ The ramp's noise at 1.70 V read 0.28 to 0.30 mV rms input-referred, three times 
 
 The first attempt stands. vtoi's follower now draws its 10 uA straight from ramp_source's cascoded PMOS reference leg, which mirrors 4:1 down to the source and to the copy for the sink, and this removes four of the five largest contributors: vtoi's PMOS diode and output mirror, and ramp_source's NMOS input diode and copy. The leg is three 5.74u/12u fingers (207 um2) at gm/ID 2.7, four times the source's W/L, so its own noise reaches the sources divided by four. Its 24u/1u cascode holds its drain within 1 mV of the source stack's. ramp_source's cascode bias current (2.5 uA) comes from vtoi's 2u/2u mirror of ibias through the port pcas. At slow_cold the follower's drain sits 0.35 V above its source, about twice its saturation voltage.
 
-At tt the source stack now gives 0.068 mV, the reference leg 0.042 mV, and vtoi's op-amp, its resistor string and the copy, diode and sink stacks 0.026 to 0.029 mV each, and thermal noise dominates (0.09 mV against 0.04 mV of flicker). The gate line slews at 10 uA instead of 2.5 uA, so the startup row fell from 3.66 to 5.47 us to 2.35 to 3.59 us. With a 100 ns supply edge both currents are within 0.02% of their final values 5.9 us after the start at slow_hot (8.5 us before), and the frame decks still start the clock at 9 us. The trim codes stayed 27 (tt) and 3 (slow_cold, slow_hot), and 59 became 58 at fast_cold. The trim spans widened to 2.88% (trim_span_fast) and 2.98% (trim_span_slow), and the supply power at tt fell from 1.61 mW to 1.58 mW.
+At tt the source stack now gives 0.068 mV, the reference leg 0.042 mV, and vtoi's op-amp, its resistor string and the copy, diode and sink stacks 0.026 to 0.029 mV each, and thermal noise dominates (0.09 mV against 0.04 mV of flicker). The gate line slews at 10 uA instead of 2.5 uA, so the startup row fell from 3.66 to 5.47 us to 2.35 to 3.59 us. With a 100 ns supply edge both currents are within 0.02% of their final values 5.9 us after the start at slow_hot (8.5 us before), and the frame decks still started the clock at 9 us (7 us since, see CI time). The trim codes stayed 27 (tt) and 3 (slow_cold, slow_hot), and 59 became 58 at fast_cold. The trim spans widened to 2.88% (trim_span_fast) and 2.98% (trim_span_slow), and the supply power at tt fell from 1.61 mW to 1.58 mW.
 
 The row ramp_noise holds the model bench's ramp_noise_mv, integrated from 39 Hz (see Noise bandwidth), to 0.2 mV. Before and after, on the same weighting (`signoff sim signoff/lysramp.toml model`, 2026-12-24 before and 2026-12-25 after, with the comparator timed at cmp and the route loads in):
 
@@ -237,11 +336,176 @@ The estimated loads of the routes between blocks sit in `cells/route_loads.spice
 
 With them the sampler's share of the offset at tt moved from -0.18 mV to +0.11 mV, mostly the unequal coupling of top and topb into the top plate, and the plate gain from 0.938 to 0.935. The integrator's phase margin moved by 0.05 deg, and one conversion of 1.70 V at tt gave the same code (510) and one count more (`signoff sim`, 2026-12-24). The comparator's delay difference read 0.25 to 0.78 ns at the four corners. The estimates stay until the macro's extraction replaces them.
 
+## Second input and calibration gate in the sampler
+
+The sampler holds three input transmission gates on its bottom plate, vin0, vin1 and vcal, beside the ramp gate, all on the one Cs and the one top-plate reset switch. Each of the new gates copies the vin0 gate (NMOS 16u/0.45u in 4 fingers, PMOS 32u/0.4u in 8 fingers, about 1 kOhm at mid-rail, ss and -40 C). vin1 copies it so that the two channels share one pedestal and one settling. vcal copies it although vcal is driven from 50 Ohm, because the stored correction holds only if the calibration path carries the same junctions and channel charge as the inputs it corrects.
+
+An off gate stays off over the bottom plate's whole swing. Its NMOS gate sits at vssa and its PMOS gate at vdda through the level shifters, the PMOS bulk at vdda. With the bottom plate between 0.91 V and 2.49 V and every input between 1.0 V and 2.4 V, each off device keeps at least 0.51 V of reverse gate drive at vdda 3.0 V (the PMOS with 2.49 V under a 3.0 V gate). The kickback bench confirms it at every corner (below).
+
+| Port | Layer | Edge |
+|---|---|---|
+| vin0, vin1 | Metal3 | south |
+| vcal | Metal2 | west |
+| trk0, trk0b, trk1, trk1b, trkc, trkcb | Metal3 | south, under their gates |
+| ramp, rmp, rmpb, top, topb, vdda, vssa | Metal3 | south, as before |
+| topp | Metal5 | east, as before |
+| vcm | Metal2 | east, as before |
+
+The drawing (`layout/sampler.py`) places, from the west, the calibration gate (NMOS, PMOS), vin1's gate (PMOS, NMOS), vin0's gate (NMOS, PMOS) and the ramp gate (PMOS, NMOS) on one row under the bottom plate's Metal2 track, which joins the odd strips of all eight devices. The calibration and vin1 PMOS share one NWell and vin0's and the ramp's another. The second NWell tie joins vdda by a Metal2 line at the tie's height. Cs, the vssa wall between the bottom plate and topp, and the reset row keep their places beside vin0's gate, shifted east by the width of the two new gates, so the block grew from 47.20 um x 49.10 um to 75.12 um x 49.10 um (2317.5 to 3688.4 um2), and the area over the new gates is empty. The extraction holds 80.00 fF of wiring (53.85 fF before). The bottom plate gained about 10 fF of wiring, mostly to vin1 (3.90 fF) and vcal (3.82 fF), as much as vin0 has (3.95 fF).
+
+The first drawing passed DRC, LVS and the rule rows, so no layout failure was met.
+
+**Figures.**
+
+`signoff run signoff/sampler.toml -j 2` (2026-12-25) ended SIGNOFF PASS: DRC 0, LVS match, the five rule rows 0, sampler_pedestal met at every corner.
+
+| Corner | sampler_offset_mv before | after | track_settle_ns before | after | path_vin1_mv | path_vcal_mv |
+|---|---|---|---|---|---|---|
+| tt | -0.141 | -0.123 | 25.30 | 25.52 | 0.022 | 0.029 |
+| slow_cold | -0.069 | -0.067 | 31.62 | 31.83 | 0.018 | 0.022 |
+| slow_hot | -0.064 | -0.063 | 42.81 | 43.00 | 0.018 | 0.020 |
+| fast_cold | -0.346 | -0.298 | 18.17 | 18.39 | 0.009 | 0.076 |
+
+These are the pedestal bench's figures (ideal phases, the comparator's input device as load). On the converter's sampler deck (`signoff sim signoff/lysramp.toml mux_crosstalk mux_kickback sampler --corner tt,slow_cold,slow_hot,fast_cold -j 2`, 2026-12-25), with level shifters and the extracted comparator:
+
+| Corner | sampler_offset_mv | track_settle_ns | path_vin1_mv | path_vcal_mv | crosstalk_mv | kickback_mv |
+|---|---|---|---|---|---|---|
+| tt | 0.131 (0.119 before) | 26.20 (25.99) | 0.021 | 0.037 | 0.048 | 0.003 |
+| slow_cold | 0.167 (0.162) | 32.57 (32.36) | 0.017 | 0.018 | 0.044 | 0.003 |
+| slow_hot | 0.170 | 44.16 | 0.018 | 0.019 | 0.045 | 0.002 |
+| fast_cold | 0.001 | 18.92 | 0.025 | 0.086 | 0.053 | 0.003 |
+
+The added junctions slowed tracking by about 0.2 ns and moved the offset by up to 0.05 mV, well inside the pedestal row. The vcal path reads 0.02 to 0.09 mV above vin0's, because its 50 Ohm source takes less of the channel charge back than 1 kOhm does.
+
+**The sampler deck's path figures.**
+
+`bench/sampler_measure.inc` (shared by the sampler and pedestal decks) runs the frame three times in one ngspice run, with vin0, then vin1, then vcal tracking at vin_level (`alterparam channel`, then `reset`), so one mismatch sample holds all three paths. path_vin1_mv and path_vcal_mv are each path's input-referred held level minus vin0's. The unselected gates stay off through their own level shifters (sampler deck) or at vssa and vdda (pedestal deck). The sampler deck now takes three transient runs, which triples its share of the offset and model benches.
+
+**Crosstalk and kickback benches.**
+
+Both decks include `bench/mux_frame.inc`: the extracted sampler with its five phase shifters, the extracted comparator, level_down and bias as load, route_inputs, route_ramp and route_phases, vin0 and vin1 through 1 kOhm and vcal 1.70 V through 50 Ohm.
+
+- mux_crosstalk (`bench/mux_crosstalk.sp`) selects vin0 and then vin1 at 1.70 V. The other input is held at 1.0 V, or steps between 1.0 V and 2.4 V both ways at 200 ns (tracking) or at 1000 ns (ramp), ten runs in all. The top plate is read after the sample (480 ns) and at the ramp's end, where the ramp stops at the selected level. The figure is the larger spread of the readings over the histories, divided by the plate gain.
+- mux_kickback (`bench/mux_kickback.sp`) selects each input at 1.0 V with the other held at 1.0 V or 2.4 V, and the ramp runs over the bottom plate's whole swing down to 0.91 V. The figure is the largest deviation of the unselected input from its source from 50 ns after each phase edge (60 to 400 ns and from 480 ns to the end).
+
+Each deck took under 50 s a corner on one core (crosstalk 38 to 46 s, kickback 23 to 24 s). The first crosstalk version (twelve runs, ramp down to 0.91 V, 1 ns maximum step) took 91 s at tt. Stopping the ramp at the selected level, dropping the held-at-2.4 V history (the step runs end there) and a 4 ns maximum step brought it to 44 s at tt, with the same figure (0.0481 against 0.0506 mV).
+
+The crosstalk figure is set by vin0's wiring. When vin1 is selected and vin0 steps during the ramp, the held level moves by about 22 uV per 1.4 V step, the same at reltol 1e-4 and 1e-5, so it is coupling and not a numerical error. The extraction gives 35.7 aF from vin0 to topp and nothing from vin1, so a step after the sample moves the floating top plate by that share of Cs. Steps during tracking and static levels move it by under 3 uV.
+
+**Planted fault.**
+
+sampler_swapped_pmos_phases exchanges the tracking phases of the vin0 and vin1 PMOS in the schematic and in the layout script (the two labelled risers swap). LVS matches on the patched copy, so the extraction holds the slip. While vin0 tracks, vin1's PMOS is on. On a patched copy (`make extracted`, `signoff run signoff/sampler.toml --only lvs,drc`, then `signoff sim signoff/lysramp.toml mux_kickback --corner tt,slow_cold`, 2026-12-25) DRC and LVS passed and mux_kickback read 513 mV at tt and 502 mV at slow_cold, against 1 mV. The fault entry names spec:mux_kickback, the shorter of the two decks.
+
+## Channel select and calibration in the controller
+
+The controller (`rtl/lysramp_ctrl.sv`) picks each frame's source at the edge that starts the frame, cycle 0. A calibration that is due converts vcal, otherwise the synchronised sel picks vin0 (low) or vin1 (high). Exactly one of trk0, trk1 and trkc follows today's trk timing (high from cycle 0 to 81), and the other two stay low for the whole frame, so each gate is break-before-make with the ramp gate as trk was. In reset trk0 is high and trk1 and trkc are low.
+
+| Port | Dir | Function |
+|---|---|---|
+| sel | in | source of the next frame: 0 for vin0, 1 for vin1; two-flop synchroniser, cleared by reset |
+| cal_req | in | a rising edge requests a calibration; two-flop synchroniser and edge detector, cleared by reset |
+| trk0, trk1, trkc | out | tracking phase of the vin0, vin1 and vcal positions |
+| channel[1:0] | out | source of the result on code and count: 0 vin0, 1 vin1, 2 vcal |
+| cal_done | out | high from the store of a correction until the next calibration starts or reset |
+
+The source is registered at the frame's start, copied into a window tag at the window's opening (cycle 100) and onto channel with the result at cycle 3 of the next frame, so every count carries the tag of the frame that made it.
+
+Timing of the inputs (checked in Icarus with each input changed 0.5 ns before the edges named here, 2026-12-25):
+
+- A change of sel that is settled at the rising edge that starts cycle 1248 of a frame (10 ns before the next frame starts) takes effect in the next frame. A change at that edge or later takes effect one frame later, and a change right at it may go either way. The first frame after reset always converts vin0, because reset clears the synchroniser.
+- cal_req must be high for at least two cycles and low for at least two cycles between requests. A request that is high at the rising edge that starts cycle 1247 (15 ns before the next frame) starts its calibration with the next frame, once the start-up hold has passed, and one that comes later starts a frame later. A request during a frame therefore starts at the next frame.
+
+Calibration, as the architecture describes it, with these choices:
+
+- The start-up hold: frames 0 and 1 after reset are never vcal frames, so the earliest calibration converts vcal in frames 2 to 5. A request during the hold waits for frame 2.
+- The sum starts at 4 x CAL_COUNT + 1 (CAL_COUNT = 1152, a parameter of the module) and each vcal-tagged count is subtracted from it, one cycle after its latch, from the registered count. Two arithmetic shifts right then give minus the correction directly, which is what the counter is preloaded with. The correction is floor((sum of the four counts - 4 x CAL_COUNT + 2) / 4), a quarter of the summed error rounded half up (an error sum of -22 gives -5, +6 gives +2).
+- The correction is stored at cycle 5 of the frame after the fourth vcal frame, so that frame's window (opening at cycle 100) already uses it. cal_done rises at the same edge. Until then every vin frame uses the old correction.
+- vcal frames are preloaded with zero, so their counts and codes are raw, and a recalibration never sums corrected counts.
+- A cal_req that rises during a calibration (from the start of its first vcal frame until its store) is dropped. The running calibration converts vcal after the request anyway, and a host that wants another raises cal_req again after cal_done rises. cal_done falls when a calibration's first vcal frame starts, so a host can see that its request was taken.
+- Reset clears the correction, the sum, any pending request and cal_done. A calibration cut by reset stores nothing.
+
+The rising-edge counter is 13 bits signed. It starts at minus the correction (at most 1152 counts either way, the range that four counts from 0 to 2304 allow) and the total with the falling-edge count is 13 bits signed, so an input below the range with a positive correction reads a negative total, under and count 0, never over. The count output carries the corrected count, saturated at 0. A vcal frame that reads over (pulse high at the window's opening) counts 0 in the sum, so each such frame moves the correction by -288 counts. Nothing flags it beyond over and channel 2 on that result.
+
+## Model with three sampler positions
+
+The sampler model holds vin0, vin1 plus its path difference, or vcal plus its path difference, whichever position tracks when top falls, and stops the run if none or more than one tracks then. The parameter file gains one line, `sampler_path VIN1_MV VCAL_MV`, required exactly once. `bench/model_run.py` writes it from `path_vin1_mv` and `path_vcal_mv` of the sampler deck at 1.70 V. The hand-written files in tests/cases carry `sampler_path 0.0 0.0` (ideal) and `sampler_path 0.21 -0.48` (logic).
+
+`bench/model_tb.sv` holds sel low and cal_req low unless `+sel=1` is given. With `+sel=1` it converts one unrecorded vin0 frame first and then every level on vin1, and stops if a result's channel is not 1. Its vin0 figures are unchanged (tests/test_model.py, 30 passed).
+
+## Controller bench cases
+
+`bench/logic_tb.sv` keeps its 92 checks of the converter's levels and adds a run from a fresh reset that checks every frame's tracking position (at cycle 20, and all low at cycle 90), cal_done at cycle 10, and the tagged result of the frame before. The testbench keeps its own copy of the controller's sequence (hold, pending request, four vcal frames, sum and store) and takes each raw count from the model's equations, as the existing levels do. The cases are: a request during the hold with vin1 at 2.35 V just ahead of the calibration, four unequal vcal counts (1160, 1163, 1157, 1171, correction +11), requests during the second and fourth vcal frames (dropped), both channels corrected with sel changes between them, corrected counts 127 and 128 (under and code 0), a short pulse and an input below the range with a positive correction (count 0, under, not over), a recalibration with +11 stored from raw counts 1150, 1141, 1148, 1147 (a tie, correction -5), corrected counts 2175 and 2177 (code 1023, over only above 2175), a frame above the start level, a reset during a calibration, the first frames after it (vin0 whatever sel holds, then vin1 1.05 V after vin0 2.35 V, uncorrected), and a reset with a correction stored and cal_done high. Its checks are counted apart as cal_checks and cal_failures, and also in checks and failures.
+
+- Raw count 2171 cannot be reached with the logic parameters. Near the top of the range both pulse edges cross samples together and the count steps from 2170 to 2172, so the case above 2175 reads 2177 (labelled "corrected count over 2175").
+- The first reset-test draft expected cal_done high while the second calibration had already started, which clears it. The test now checks cal_done high before the second request's calibration starts and trkc high with cal_done low inside it, then resets mid-frame.
+
+Mutants tried by hand on a copy (logic_tb, 2026-12-25), each caught by cal_failures: the sum never preset at a calibration's start (23), the counts added instead of subtracted (25), every tag summed (29), no start-up hold (35), vcal frames corrected (15), requests queued during a calibration (29), the negative total not saturated at 0 (2), and the sum preset by reset only (8, the planted fault).
+
+## Controller failures met
+
+- The smoke deck read code 512 and count 1153 but top low for the whole run and trk0 rising at 6.37 us. The wrapper's output vector had grown to 36 bits, and vlnggen's shim (verilator_shim.cpp) reads each output bit as `topp->name & (1 << i)` with an int, so bits 32 to 35 of a 64-bit port read bits 0 to 3. The wrapper now has two 18-bit output vectors, outputs_high and outputs_low, which Verilator lists in that order (build/rtl's Vlng.h), and ctrl.inc's bit list is unchanged. The smoke deck now raises sel in the first frame and checks that the second frame tracks vin1 (tracking = 2), beside code, count, channel and cal_done, so a wrong bit order fails it.
+- Icarus printed "sorry: constant selects in always_* processes are not fully supported" for the source choice in an always_comb. It is now one continuous assignment.
+- Verilator's lint flagged the unused bits of a 13-bit code difference. The code is taken from an 11-bit cast of the difference.
+- Icarus refused `$value$plusargs` into an array element in the known-answer testbench. The value goes through a plain integer.
+- The planted fault valid_not_reset no longer applied, because the result register's reset branch gained channel and aligned its assignments. It and window_closes_early (which applied only with an offset and fuzz) were regenerated against the new RTL and still fail their rows (valid_not_reset: 2546 unknown outputs in the reset test; window_closes_early: 3 failures in logic_tb).
+
+## Controller figures
+
+| Figure | Value | Run |
+|---|---|---|
+| logic_tb.checks, failures | 426, 0 | `signoff sim signoff/lysramp.toml logic_tb`, 2026-12-25 |
+| logic_tb.cal_checks, cal_failures | 334, 0 | same |
+| logic_reset.unknown_outputs | 0 of 23648 checks | `signoff sim signoff/lysramp.toml logic_reset`, 2026-12-25 |
+| logic_flow.route_violations | 0 | `signoff sim signoff/lysramp.toml logic_flow`, 2026-12-25, commit b675545 (the same figures at 3672c7c) |
+| logic_flow.setup_slack_ns | +0.2587 (window to count_fall[9], the half-cycle path) | same |
+| logic_flow.hold_slack_ns | +0.0583 | same |
+| synthesised area | 12193 um2 | same, synth_stat.txt |
+| planted fault cal_sum_not_cleared | cal_failures 8, failures 8 | patch applied to a copy of the committed files, `make model`, `signoff sim signoff/lysramp.toml logic_tb`, 2026-12-25 |
+| pytest | 199 passed | `python3 -m pytest -q tests`, 2026-12-25, commit b675545 |
+
+The flow's setup slack was +0.178 ns before the modes; the added logic (synchronisers, the source and tag registers, the 14-bit sum and the 13-bit counter) left the worst path on the falling-edge counter, and the flow took 2 minutes 21 seconds of wall time and 3.4 CPU-minutes.
+
+The fault was checked by applying its patch to a copy of the committed files, not through `signoff run --only faults`, which cannot pick one fault and would rerun the layout faults at every corner.
+
+## Frame decks with both modes
+
+`bench/frame.inc` drives vin1 from 1 kOhm (vin1_level, 1.05 V unless a deck sets it) and vcal from 50 Ohm (vcal_level, 1.70 V), and sel and cal_req at vddd through 1 kOhm, with sel changing from sel_first to sel_second at sel_change and cal_req rising at cal_rise. A deck can release reset at the supply edge by setting release. `bench/sequence.sp` runs a number of frames without reset and reads each frame's count, code, channel and cal_done 40 ns after the edge that latches it.
+
+- The offset bench's sampler deck holds the three paths under each mismatch sample, so mux_match and cal_offset take the paths' differences from the offset bench's own 30 samples and add no run. mux_match holds path_vin1_mv to half a LSB, and cal_offset holds the larger difference of vin0 or vin1 from the vcal path to 0.316 mV, so that with the count's step of 0.684 mV as a bound the calibrated offset stays within 1 mV.
+- cal_conv runs one vcal frame at 1.70 V beside conv3's three conversions, from the same settled reset: the controller's vin0 phase drives the vcal gate and its idle vcal phase holds the vin0 gate, so the frame has exactly the timing of a vin0 frame. The transient is noiseless, so four vcal frames would read the same count, and `scripts/measure.py` forms the correction and the corrected code of 1.70 V from that count and conv3's own count of 1.70 V with the controller's arithmetic (preload floor((4 x 1152 + 1 - sum) / 4), a count below zero held at 0), which the cal_logic cases check against the RTL.
+- With the sampler's new gates one mismatch sample of the offset bench's ramp deck (tt, seed 26) failed every operating-point method, because the added instances shift each later instance's seeded draws. The ramp deck now gives nodesets at the reset levels of ramp and sum, and seed 1 at tt gives the same crossings with and without them (1942.16 ns and 4818.41 ns, scratch runs of the deck, 2026-12-25).
+
+## Mode-change runs
+
+`make channels` (2026-12-25, every leaf extracted) converts vin0 at 1.05 V and vin1 at 2.35 V in frames without reset, at tt and slow_cold, after the trim search. The first frame after reset converts vin0, so the change from vin1 to vin0 takes three frames (vin0, vin1, vin0), and the reverse two (vin0, then vin1 selected during the first frame). Each frame after a change is compared with a lone one-frame conversion of its channel, where the controller's vin0 phase drives that channel's gate.
+
+| Corner | Trim code | Lone vin0, 1.05 V | Lone vin1, 2.35 V | vin1 to vin0 (frames 1, 2, 3) | vin0 to vin1 (frames 1, 2) | Largest difference |
+|---|---|---|---|---|---|---|
+| tt | 27 | 33 | 987 | 33, 987, 33 | 33, 987 | 0 LSB |
+| slow_cold | 3 | 28 | 987 | 28, 987, 28 | 28, 987 | 0 LSB |
+
+Every frame carried the channel it was selected for (0, 1, 0 and 0, 1).
+
+`make calibrate` (2026-12-25, every leaf extracted) releases reset at the supply edge (100 ns) with cal_req raised at 150 ns, and runs seven frames at tt and slow_cold: the two frames of the start-up hold, four vcal frames at 1.70 V and a conversion of vin0 at 1.70 V. A lone conversion of 1.70 V from the settled reset gives the raw code that the correction should move.
+
+| Corner | Trim code | Frame 1 (hold) | Frame 2 (hold) | vcal frames 3 to 6 | Stored correction | Lone raw code | Frame 7, corrected |
+|---|---|---|---|---|---|---|---|
+| tt | 27 | 434 (count 996) | 510 | 1149 each (code 510) | -3 counts | 510 | 512 (count 1152) |
+| slow_cold | 3 | 447 (count 1022) | 508 | 1144 each (code 508) | -8 counts | 508 | 512 (count 1152) |
+
+The first frame after the supply edge reads 76 LSB (tt) and 61 LSB (slow_cold) low while the ramp mirrors settle, which is the error that the start-up hold keeps out of the sum. The second frame already reads the settled code. The corrected code equals the one formed from the vcal counts and the lone raw count with the controller's arithmetic at both corners, and cal_done is high when the sixth frame's result is read, because the store at cycle 5 of frame 7 comes before that read at cycle 8. The seven-frame run took 22 minutes at tt and 49 minutes at slow_cold, one thread each, beside other runs on the machine.
+
 ## Controller timing
 
 The controller's OpenROAD flow (`flow/logic_flow.py`, 200 MHz, slow and fast corners, 5% derate) first read a setup slack of -0.27 ns at the slow corner. The falling-edge count ran through the count adder and the range checks into the result registers in half a cycle, and the cycle counter's compare fed the falling-edge counter in half a cycle too. Three flow configurations did not close it: flat synthesis gave -0.69 ns, wrapped arithmetic operators with the hierarchical netlist -0.27 ns, and 60% utilisation -0.42 ns. Hand-skewed register clocks reached +0.01 ns before routing but skewed the port paths by 0.6 ns and were not kept. The RTL now hands the falling-edge count to a rising-edge register at the edge that closes the window and sums it one cycle later, so the result is latched at the edge that starts cycle 3 of the next frame (6265 ns) instead of cycle 2. The opening cycle is decoded one edge ahead. The flow then reads 0 routing violations, +0.178 ns of setup slack and +0.068 ns of hold slack (`signoff sim signoff/lysramp.toml logic_flow`, 2026-12-24), in about 3 CPU-minutes.
 
 ## CI time
+
+With the two modes (the sampler's vin1 and vcal gates, the controller's channel select and calibration, the rows mux_crosstalk, mux_kickback, mux_match, cal_offset, cal_conv and cal_logic, and two more faults), `.ci/run` on a clean clone with an empty HOME (2026-12-25, 8 cores) took 2267 s for `make check` and 37.8 minutes in all, with 225 busy CPU-minutes read from the machine's counters. One thread of the `make calibrate` run at slow_cold ran beside it for its first 22 minutes, about 20 of those CPU-minutes. All nine configurations ended SIGNOFF PASS: lysramp with 31 of 31 rows and 5 of 5 faults, and the eight leaves each with DRC 0, an LVS match and their rows met. lysramp's spec check took 1477 s and its faults 543 s, and the block configurations took 10 to 25 s each. This is over the 30 minutes that CI may take, and on a 2-core machine the run would take about 100 to 115 minutes.
+
+The longest parts are the conversions and the offset bench. A conversion takes about 160 s of CPU alone at slow_hot (a scratch copy of conv3's deck, 2026-12-25), and conv3, conv5, cal_conv and power now hold 22 of them. The offset bench's 120 samples take about 22 s each (2 s for the comparator, 13 s for the sampler deck with its three paths, 7 s for the ramp). The fault ramp_source_no_idle_path is the longest fault at 542 s, because signoff runs the model bench at the four corners one after another for it (`-j 1`). Two cuts were measured and are not enough. Without the 5 ns step limit a conversion took 3% less CPU with the same count, because the clock's edges set the steps inside the frame and the 7 us warm-up costs little. A 4 ns step limit in the sampler deck cut it from 13 s to 7.6 s with the offset figures within 0.0003 mV, but it moved the tracking settle time that the datasheet gives by 1.9 ns, and it was not kept. Shortening the benches to 30 minutes is still open.
+
+With vtoi, bias and level_up drawn and every leaf of the converter simulated from its merged extraction, `.ci/run` on a clean clone with an empty HOME (2026-12-25, 8 cores, alone on the machine) took 2116 s for `make check` and 35.3 minutes in all, with 211 busy CPU-minutes read from the machine's counters, over the 30 minutes that CI may take. All nine configurations ended SIGNOFF PASS (lysramp 25 of 25 rows and 3 of 3 faults, bias, comparator, level_down, level_up with its fault, ramp_core, ramp_source, sampler and vtoi). lysramp's spec check took 1464 s against 962 s in the run before. Timed alone on one thread (`signoff sim signoff/lysramp.toml conv1 --corner tt -j 1`, 2026-12-25), one trim search and conversion of 1.70 V took 221 s with every leaf extracted, 206 s with vtoi's schematic, 208 s with level_up's and 223 s with bias's, so the three extractions add about 13% to a conversion. The rest of the rise came with the machine's load: the same conversion took 292 s of user time while two other simulations ran beside it, so the CPU-minutes of a run depend on what else the machine is doing. The frame decks now start the clock at 7 us instead of 9 us, because the ramp mirrors are within 0.02% of their final currents by 5.9 us at slow_hot since the reference leg took vtoi's current directly (see Ramp noise). conv3 at slow_hot gave the same trim code, codes and counts with both starts (44, 516 and 989, counts 216, 1161 and 2106; `signoff sim signoff/lysramp.toml conv3 --corner slow_hot`, 2026-12-25).
 
 With the comparator timed at cmp, the route loads in their own file, level_down drawn and the ramp's reference leg taking vtoi's current directly, `.ci/run` on a clean clone with an empty HOME (2026-12-25, 8 cores, alone on the machine) took 1340 s for `make check` and 22.4 minutes in all, with 140 busy CPU-minutes read from the machine's counters. All six configurations ended SIGNOFF PASS: lysramp with 28 of 28 rows and 4 of 4 faults, and the comparator, level_down, ramp_core, ramp_source and sampler each with DRC 0, an LVS match and their rows met. lysramp's spec check took 962 s and its faults 223 s. The five block configurations took 23 s (comparator), 10 s (level_down), 22 s (ramp_core, with its fault), 11 s (ramp_source) and 10 s (sampler) of checks. On a 2-core machine the 140 CPU-minutes take about 70 to 85 minutes, within CI's limit of 120.
 
