@@ -495,6 +495,14 @@ Every frame carried the channel it was selected for (0, 1, 0 and 0, 1).
 
 The first frame after the supply edge reads 76 LSB (tt) and 61 LSB (slow_cold) low while the ramp mirrors settle, which is the error that the start-up hold keeps out of the sum. The second frame already reads the settled code. The corrected code equals the one formed from the vcal counts and the lone raw count with the controller's arithmetic at both corners, and cal_done is high when the sixth frame's result is read, because the store at cycle 5 of frame 7 comes before that read at cycle 8. The seven-frame run took 22 minutes at tt and 49 minutes at slow_cold, one thread each, beside other runs on the machine.
 
+## Open in the benches
+
+A reading of the change's benches found three things that are not changed yet, because each moves figures that the last CI run made:
+
+- `bench/sampler.sp` (from before the modes) and `bench/mux_frame.inc` drive vcm from an ideal 1.5 V source, where the frame decks drive it through 50 Ohm. Both should take vcm through 50 Ohm.
+- `bench/mux_frame.inc` repeats most of `bench/sampler.sp` (the phases, their level shifters, the comparator's load and the routes). One shared include should serve both decks.
+- `bench/frames.sp` reads two frames at fixed times, and `bench/sequence.sp` reads any number of frames from the release time. The frames run could use the sequence deck with an input step, and in `bench/convert.py` the vcal frame of cal_conv and the lone channel conversions of the channels run could share one builder.
+
 ## Controller timing
 
 The controller's OpenROAD flow (`flow/logic_flow.py`, 200 MHz, slow and fast corners, 5% derate) first read a setup slack of -0.27 ns at the slow corner. The falling-edge count ran through the count adder and the range checks into the result registers in half a cycle, and the cycle counter's compare fed the falling-edge counter in half a cycle too. Three flow configurations did not close it: flat synthesis gave -0.69 ns, wrapped arithmetic operators with the hierarchical netlist -0.27 ns, and 60% utilisation -0.42 ns. Hand-skewed register clocks reached +0.01 ns before routing but skewed the port paths by 0.6 ns and were not kept. The RTL now hands the falling-edge count to a rising-edge register at the edge that closes the window and sums it one cycle later, so the result is latched at the edge that starts cycle 3 of the next frame (6265 ns) instead of cycle 2. The opening cycle is decoded one edge ahead. The flow then reads 0 routing violations, +0.178 ns of setup slack and +0.068 ns of hold slack (`signoff sim signoff/lysramp.toml logic_flow`, 2026-12-24), in about 3 CPU-minutes.
