@@ -473,6 +473,7 @@ The fault was checked by applying its patch to a copy of the committed files, no
 
 - The offset bench's sampler deck holds the three paths under each mismatch sample, so mux_match and cal_offset take the paths' differences from the offset bench's own 30 samples and add no run. mux_match holds path_vin1_mv to half a LSB, and cal_offset holds the larger difference of vin0 or vin1 from the vcal path to 0.316 mV, so that with the count's step of 0.684 mV as a bound the calibrated offset stays within 1 mV.
 - cal_conv runs one vcal frame at 1.70 V beside conv3's three conversions, from the same settled reset: the controller's vin0 phase drives the vcal gate and its idle vcal phase holds the vin0 gate, so the frame has exactly the timing of a vin0 frame. The transient is noiseless, so four vcal frames would read the same count, and `scripts/measure.py` forms the correction and the corrected code of 1.70 V from that count and conv3's own count of 1.70 V with the controller's arithmetic (preload floor((4 x 1152 + 1 - sum) / 4), a count below zero held at 0), which the cal_logic cases check against the RTL.
+- `signoff sim` read int_loop_levels as not measured at tt, because 0.079 mV looked like a figure printed without its unit's prefix. The int_loop bench now takes level_error_mv as printed in mV (`as_printed`), and the row reads 0.079 mV at tt (`signoff sim signoff/lysramp.toml int_loop --corner tt`, 2026-12-25).
 - With the sampler's new gates one mismatch sample of the offset bench's ramp deck (tt, seed 26) failed every operating-point method, because the added instances shift each later instance's seeded draws. The ramp deck now gives nodesets at the reset levels of ramp and sum, and seed 1 at tt gives the same crossings with and without them (1942.16 ns and 4818.41 ns, scratch runs of the deck, 2026-12-25).
 
 ## Mode-change runs
