@@ -327,6 +327,12 @@ flicker noise.
      - A device whose drain and source are one net gets half of the summed area and perimeter
        on each side.
      - ``tests/test_merge_fingers.py`` with such a dummy, merged from two fingers and from one.
+   * - RV15
+     - The offset row left out the slope drift from the 27 C trim, and nothing said to hold
+       rst_n through the start-up time.
+     - low
+     - The datasheet and the README say both.
+     - conv3's codes of 1.70 V; ``make calibrate``'s first frame.
    * - MA5
      - The ramp's noise was 0.28 to 0.30 mV input-referred at 1.70 V against a share of 0.1 mV,
        from the small devices of the mirror chain that feeds the sources, half of it flicker noise

@@ -37,10 +37,10 @@ Every figure below comes from `.ci/run` on a clean clone with an empty HOME (202
 | conv_corners | at most 37 LSB | 8.57 LSB | slow_cold | conv3 | met |
 | dev_1v70 | at most 1.0 LSB | 0.5 LSB | slow_cold, slow_hot, fast_cold | conv3 | met |
 | gain_error | at most 2.5% | 0.86% | slow_cold | conv3 | met |
-| offset | within +/-15 mV (mean and 3 sigma of 30 samples) | -7.98 mV | fast_cold | offset | met |
+| offset (the blocks' shares, the ramp's against its own slope; the slope drift from the 27 C trim is in gain_error and moves the uncalibrated code of 1.70 V by gain_error times 0.79 V, as conv3's codes of 1.70 V show) | within +/-15 mV (mean and 3 sigma of 30 samples) | -7.98 mV | fast_cold | offset | met |
 | int_pm | at least 55 deg | 72.9 deg | slow_hot | int_loop | met |
 | vtoi_pm | at least 55 deg | 94.0 deg | slow_hot | vtoi_loop | met |
-| startup | at most 10 us | 3.60 us | slow_hot | startup | met |
+| startup (ramp currents within 1% of their final values, from vdda at 90%; hold rst_n low this long) | at most 10 us | 3.60 us | slow_hot | startup | met |
 | power | at most 3.6 mW | 1.58 mW | tt | power | met |
 | comp_noise (stretch, estimated from .noise) | at most 0.4 mV rms | 0.070 mV | slow_hot | comp_noise | met |
 | inl | at most 1.0 LSB | 0.35 LSB | slow_cold | model | met |

@@ -22,7 +22,7 @@ The INL and DNL that the model measures are mostly not the blocks' shapes. The n
 
 ### Offset at 1.70 V
 
-Each share is given as its mean and sigma over the 30 samples, at the corner where it is largest. The comparator is timed at cmp, after level_down, because that is the edge the controller counts.
+Each share is given as its mean and sigma over the 30 samples, at the corner where it is largest. The comparator is timed at cmp, after level_down, because that is the edge the controller counts. The corner value sums the blocks' shares, and the ramp's share is taken against its own slope. The ramp's slope drift from the 27 C trim is counted in the gain error instead, and it moves the uncalibrated code of 1.70 V by the gain error times 0.79 V (vstart minus 1.70 V), as conv3's codes of 1.70 V in the Results show.
 
 | Share | Budget | Measured | Run |
 |---|---|---|---|
@@ -76,7 +76,7 @@ A frame lasts 1250 cycles of the 200 MHz clock (6.25 us). The controller tracks 
 | 1252 | 6260 ns | the count window closes |
 | 1253 | 6265 ns | code, count, under, over and valid change |
 
-The count is N = 128 + 2 x code. A count below 128 reads code 0 with under asserted, and one above 2175 reads code 1023 with over asserted. If the synchronised comparator output is high at the window's first sample, the input lies above the ramp's start, and the conversion reads over with count 0 and code 1023. valid is asserted from the first result after reset. Asserting rst_n low at any time aborts the frame, clears the outputs and restarts the frame counter.
+The count is N = 128 + 2 x code. A count below 128 reads code 0 with under asserted, and one above 2175 reads code 1023 with over asserted. If the synchronised comparator output is high at the window's first sample, the input lies above the ramp's start, and the conversion reads over with count 0 and code 1023. valid is asserted from the first result after reset. Hold rst_n low for the start-up time after the supplies rise (the Start-up row of the Results, timed from vdda at 90% of its final value). A frame that starts earlier converts while the ramp mirrors settle and reads tens of LSB low (76 LSB at tt in `make calibrate`), and valid does not mark it. Asserting rst_n low at any time aborts the frame, clears the outputs and restarts the frame counter.
 
 ## Channels and calibration
 
@@ -147,7 +147,7 @@ Every row below was measured by CI at each corner. The model rows are on the mod
 | Largest code error (conv_corners) | 37 LSB | 3.57 | 8.57 | 7.43 | 1.57 |
 | Deviation at 1.70 V (dev_1v70) | 1.0 LSB | 0.0 | 0.5 | 0.5 | 0.5 |
 | Gain error (gain_error) | 2.5% | 0.33% | 0.86% | 0.62% | 0.02% |
-| Offset at 1.70 V, corner value and 3 sigma | +/-15 mV | +6.92 | +7.40 | +7.78 | -7.98 |
+| Offset at 1.70 V from the blocks' shares, corner value and 3 sigma (the slope drift from the 27 C trim is in the gain error; see Offset at 1.70 V) | +/-15 mV | +6.92 | +7.40 | +7.78 | -7.98 |
 | Calibrated code of 1.70 V (cal_conv, one vcal frame) | 512 +/- 1 | 512 | 512 | 512 | 512 |
 | Stored correction, counts | | -3 | -8 | +9 | -2 |
 | vin1 against vin0, mean and 3 sigma (mux_match) | +/-0.684 mV | 0.022 | 0.021 | 0.019 | 0.028 |
@@ -162,7 +162,7 @@ Every row below was measured by CI at each corner. The model rows are on the mod
 | Integrator phase margin | 55 deg | 75.6 | 79.7 | 72.9 | 76.9 |
 | Integrator bench's levels against 0.9 V and 2.5 V (int_loop_levels) | 10 mV | 0.08 | 0.10 | 0.34 | 0.06 |
 | V-to-I phase margin | 55 deg | 97.6 | 106.7 | 94.0 | 98.4 |
-| Start-up | 10 us | 2.86 | 2.84 | 3.60 | 2.37 |
+| Start-up: ramp currents within 1% of their final values, from vdda at 90% | 10 us | 2.86 | 2.84 | 3.60 | 2.37 |
 | Comparator noise, .noise (stretch) | 0.4 mV | 0.057 | 0.051 | 0.070 | 0.049 |
 | Comparator noise bandwidth | | 21.7 MHz | 22.0 MHz | 19.5 MHz | 23.4 MHz |
 | Ramp noise at 1.70 V, .noise (ramp_noise) | 0.2 mV | 0.153 | 0.131 | 0.169 | 0.145 |
